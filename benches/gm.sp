@@ -1,0 +1,177 @@
+*================================================================
+* gm.sp    transconductor cell, Gm, compression, output conductance, cmfb
+*================================================================
+
+.param band = 4
+
+*----------------------------------------------------------------
+* Force
+*----------------------------------------------------------------
+Vdd    vdd    0      {vdd}
+Vddl   vddl   0      {vdd}
+Vcm    vcm    0      {vdd/2}
+Ibn    vdd    vbn    10u
+XBN    vbn    vbn    0     0     sky130_fd_pr__nfet_01v8  W=4  L=2  nf=1  as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* band decode
+Ven0   en0    0      {vdd}
+Ven1   en1    0      {band >= 1 ? vdd : 0}
+Ven2   en2    0      {band >= 2 ? vdd : 0}
+Ven3   en3    0      {band >= 3 ? vdd : 0}
+Ven4   en4    0      {band >= 4 ? vdd : 0}
+Venb0  enb0   0      0
+Venb1  enb1   0      {band >= 1 ? 0 : vdd}
+Venb2  enb2   0      {band >= 2 ? 0 : vdd}
+Venb3  enb3   0      {band >= 3 ? 0 : vdd}
+Venb4  enb4   0      {band >= 4 ? 0 : vdd}
+
+Vctrl  vctrl  0      1.0
+Vgnom  gnomv  0      {7.8125 * pow(2, band)}
+Vfc    fcv    0      {1.104 * pow(2, band)}
+
+*----------------------------------------------------------------
+* Cell with free outputs, loaded by the next stage
+*----------------------------------------------------------------
+* The reference port is driven apart from vcm for the loop's first
+* injection, and equal currents go into both outputs for the second.
+Vref   ref    vcm    0  ac 0
+XL     vcm    vcm    lp    ln    vctrl  ref   en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vddl 0 gm_cell
+Iinjp  0      lp     0  ac 0
+Iinjn  0      ln     0  ac 0
+
+* node capacitance, 1.682 units of 1.245 pF
+XCL    lp     ln     sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+* estimated wire load
+Cwlp   lp     0      20f
+Cwln   ln     0      20f
+
+* next stage
+XN     lp     ln     np    nn    vctrl  vcm   en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 gm_cell
+XCN    np     nn     sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+
+*----------------------------------------------------------------
+* Cell with outputs held at vcm
+*----------------------------------------------------------------
+Vdiff  diff   0      0  ac 0
+Einp   inp    vcm    diff  0  0.5
+Einn   inn    vcm    diff  0  -0.5
+Voff   off    0      0
+Eop    hp     vcm    off   0  0.5
+Eon    hn     vcm    off   0  -0.5
+Vop    op     hp     0
+Von    on     hn     0
+XH     inp    inn    op    on    vctrl  vcm   en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 gm_cell
+
+*----------------------------------------------------------------
+* Measure
+*----------------------------------------------------------------
+.control
+set num_threads=1
+save vdd vddl#branch gnomv fcv lp ln vctrl xl.vcmfb vdd#branch vop#branch von#branch xh.sp0 xh.sn0 xh.sp4 xh.sn4
+
+* vctrl for the nominal Gm, by bisection
+op
+let gnom_v = 1e-6 * v(gnomv)
+let fc_v = 1e6 * v(fcv)
+let hi_v = v(vdd) - 0.35
+set gnom = $&gnom_v
+set fc = $&fc_v
+set vsup = $&v(vdd)
+set lo = 0.35
+set hi = $&hi_v
+alter vdiff dc = 0.002
+repeat 12
+  let mid = ($lo + $hi) / 2
+  set midv = $&mid
+  alter vctrl dc = $midv
+  op
+  let gmid = (i(vop) - i(von)) / 2 / 0.002
+  if gmid > $gnom
+    set hi = $midv
+  else
+    set lo = $midv
+  end
+end
+let vlock = ($lo + $hi) / 2
+alter vctrl dc = $&vlock
+echo "vctrl = $&vlock"
+
+* large-signal Gm
+op
+let gm0 = (i(vop) - i(von)) / 2 / 0.002
+set gm0 = $&gm0
+alter vdiff dc = 0.067
+op
+let gm67 = (i(vop) - i(von)) / 2 / 0.067
+set gm67 = $&gm67
+alter vdiff dc = 0.133
+op
+let gm133 = (i(vop) - i(von)) / 2 / 0.133
+let kcomp = (1 - gm133 / $gm0) / 0.133^2
+let gm0_us = $gm0 * 1e6
+let gm67_us = $gm67 * 1e6
+let gm133_us = gm133 * 1e6
+echo "gm0_us = $&gm0_us"
+echo "gm67_us = $&gm67_us"
+echo "gm133_us = $&gm133_us"
+echo "k_per_v2 = $&kcomp"
+
+* tail headroom, each leg 130 mV low
+alter vdiff dc = -0.26
+op
+let tail_mv = 1000 * v(xh.sp0)
+echo "tail_vds_mv = $&tail_mv"
+alter vdiff dc = 0
+
+* differential output conductance
+alter voff dc = 0.01
+op
+let gout = -(i(vop) - i(von)) / 2 / 0.01
+alter voff dc = 0
+set gout = $&gout
+let gout_us = gout * 1e6
+let gout_pct = 100 * gout / $gm0
+echo "gout_us = $&gout_us"
+echo "gout_pct = $&gout_pct"
+
+* power of one cell
+op
+let power_uw = -1e6 * $vsup * i(vddl)
+echo "power_uw = $&power_uw"
+let cm_offset_mv = 1000 * ((v(lp) + v(ln)) / 2 - $vsup / 2)
+echo "cm_offset_mv = $&cm_offset_mv"
+
+* excess phase at fc and net phase error
+alter vdiff ac = 1
+ac lin 1 $fc $fc
+let ygm = (i(vop) - i(von)) / 2
+let excess = -180 / pi * cph(ygm)
+let lead = 180 / pi * atan($gout / (2 * pi * $fc * 2.0e-15 * 32.15 * 32.15))
+let perr = excess - lead
+echo "excess_phase_deg = $&excess"
+echo "phase_error_deg = $&perr"
+alter vdiff ac = 0
+
+* common-mode loop gain from two injections
+alter vref ac = 1
+ac dec 20 1e4 2e9
+let fwd = (v(lp) + v(ln)) / 2 / v(xl.vcmfb)
+set firstac = $curplot
+alter vref ac = 0
+alter iinjp ac = 1
+alter iinjn ac = 1
+ac dec 20 1e4 2e9
+let back = v(xl.vcmfb) / ((v(lp) + v(ln)) / 2)
+let loop = -back * {$firstac}.fwd
+let loopdb = db(loop)
+let loopph = 180 / pi * cph(loop)
+let dcgain = loopdb[0]
+echo "cmfb_dc_gain_db = $&dcgain"
+meas ac cmfb_ugf when loopdb = 0 fall = 1
+meas ac cmfb_ph find loopph when loopdb = 0 fall = 1
+let pm = 180 + cmfb_ph
+let ugf_mhz = cmfb_ugf / 1e6
+echo "cmfb_ugf_mhz = $&ugf_mhz"
+echo "cmfb_pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,91 @@
+*================================================================
+* startup.sp    ladder and bias start-up, fast and slow supply ramps
+*================================================================
+
+.param band = 4
+.param cap_scale = 1.0
+.param vctrl = 1.07
+.param ramp = 100n
+
+*----------------------------------------------------------------
+* Include
+*----------------------------------------------------------------
+.include ../netlist/ladder.spice
+
+*----------------------------------------------------------------
+* Force
+*----------------------------------------------------------------
+* The reference current ramps with the supply, as the pin's source would.
+Vdd    vdd    0      pwl(0 0 {ramp} {vdd})
+Iref   vdd    ibias  pwl(0 0 {ramp} 10u)
+Vctrl  vctrl  0      pwl(0 0 {ramp} {vctrl})
+
+* band decode, from the supply
+Ben0   en0    0      v = v(vdd)
+Ben1   en1    0      v = {band >= 1 ? 1 : 0} * v(vdd)
+Ben2   en2    0      v = {band >= 2 ? 1 : 0} * v(vdd)
+Ben3   en3    0      v = {band >= 3 ? 1 : 0} * v(vdd)
+Ben4   en4    0      v = {band >= 4 ? 1 : 0} * v(vdd)
+Venb0  enb0   0      0
+Benb1  enb1   0      v = {band >= 1 ? 0 : 1} * v(vdd)
+Benb2  enb2   0      v = {band >= 2 ? 0 : 1} * v(vdd)
+Benb3  enb3   0      v = {band >= 3 ? 0 : 1} * v(vdd)
+Benb4  enb4   0      v = {band >= 4 ? 0 : 1} * v(vdd)
+
+* input at vcm through the source resistance
+Rinp   vcm    inp    1k
+Rinn   vcm    inn    1k
+
+*----------------------------------------------------------------
+* DUT
+*----------------------------------------------------------------
+XBIAS  ibias  en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn ibint vcm vpreset vhi vlo vdd 0 bias_gen
+XLAD   inp    inn   outp  outn  vctrl  vcm  en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 ladder
+XINT   ibint  ibint  0  0  sky130_fd_pr__nfet_01v8  W=4  L=2  nf=1  as=1.16 ad=1.16 ps=8.58 pd=8.58
+Cnextp outp   0      0.2p
+Cnextn outn   0      0.2p
+
+*----------------------------------------------------------------
+* Measure
+*----------------------------------------------------------------
+.control
+set num_threads=1
+save vdd xlad.n1p xlad.n1n xlad.s2p xlad.s2n xlad.n3p xlad.n3n outp outn
+
+* fast ramp, 100 ns
+tran 10n 10u 0 20n uic
+let t90 = 0.9 * 100e-9
+let cm1 = (v(xlad.n1p) + v(xlad.n1n)) / 2
+let cm2 = (v(xlad.s2p) + v(xlad.s2n)) / 2
+let cm3 = (v(xlad.n3p) + v(xlad.n3n)) / 2
+let cm4 = (v(outp) + v(outn)) / 2
+let last = length(time) - 1
+let out1 = abs(cm1 - cm1[last]) gt 0.02
+let out2 = abs(cm2 - cm2[last]) gt 0.02
+let out3 = abs(cm3 - cm3[last]) gt 0.02
+let out4 = abs(cm4 - cm4[last]) gt 0.02
+let outside = out1 + out2 + out3 + out4 gt 0
+let tlast = vecmax(time * outside)
+let settle = (tlast - t90) * 1e6
+echo "settle_us = $&settle"
+
+* slow ramp, 100 us
+alterparam ramp = 100u
+reset
+tran 100n 110u 0 200n uic
+let t90 = 0.9 * 100e-6
+let cm1 = (v(xlad.n1p) + v(xlad.n1n)) / 2
+let cm2 = (v(xlad.s2p) + v(xlad.s2n)) / 2
+let cm3 = (v(xlad.n3p) + v(xlad.n3n)) / 2
+let cm4 = (v(outp) + v(outn)) / 2
+let last = length(time) - 1
+let out1 = abs(cm1 - cm1[last]) gt 0.02
+let out2 = abs(cm2 - cm2[last]) gt 0.02
+let out3 = abs(cm3 - cm3[last]) gt 0.02
+let out4 = abs(cm4 - cm4[last]) gt 0.02
+let outside = out1 + out2 + out3 + out4 gt 0
+let tlast = vecmax(time * outside)
+let settle = (tlast - t90) * 1e6
+echo "settle_us = $&settle"
+.endc
+.end

@@ -1,0 +1,58 @@
+*================================================================
+* bias_gen.spice    bias lines, common mode, preset and integrator bias
+*================================================================
+.subckt bias_gen ibias seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_enb0 seg_enb1 seg_enb2 seg_enb3
++ seg_enb4 vbn ibint vcm vpreset vhi vlo vdd vss
+
+* reference diode
+XP     ibias    vdd       vbn     vss  sky130_fd_pr__nfet_01v8     W=2      L=0.15  nf=1  as=0.58    ad=0.58    ps=4.58    pd=4.58    $ pin series device, always on
+XN     vbn      vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=4      L=2     nf=1  as=1.16    ad=1.16    ps=8.58    pd=8.58    $ shared vbn diode, 10 uA
+
+* pmos reference
+XM     pref     vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=4      L=2     nf=1  as=1.16    ad=1.16    ps=8.58    pd=8.58    $ 10 uA copy
+XR     pref     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=10     L=2     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ 1 uA per um of mirror width
+
+* integrator bias, 2^n uA
+XI0    leg0     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=1      L=2     nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ 1 uA
+XS0    ibint    seg_enb0  leg0    vdd  sky130_fd_pr__pfet_01v8     W=1      L=0.15  nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ leg switch
+XI1    leg1     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=1      L=2     nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ 1 uA
+XS1    ibint    seg_enb1  leg1    vdd  sky130_fd_pr__pfet_01v8     W=1      L=0.15  nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ leg switch
+XI2    leg2     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=2      L=2     nf=1  as=0.58    ad=0.58    ps=4.58    pd=4.58    $ 2 uA
+XS2    ibint    seg_enb2  leg2    vdd  sky130_fd_pr__pfet_01v8     W=1      L=0.15  nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ leg switch
+XI3    leg3     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=4      L=2     nf=1  as=1.16    ad=1.16    ps=8.58    pd=8.58    $ 4 uA
+XS3    ibint    seg_enb3  leg3    vdd  sky130_fd_pr__pfet_01v8     W=1      L=0.15  nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ leg switch
+XI4    leg4     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ 8 uA
+XS4    ibint    seg_enb4  leg4    vdd  sky130_fd_pr__pfet_01v8     W=1      L=0.15  nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ leg switch
+
+* preset, tracks the degeneration device
+XF     vdd      vcm       srep    vss  sky130_fd_pr__nfet_01v8_lvt W=10     L=0.5   nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ one input unit at its own density
+XT     srep     vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ follower and diode current
+XC     vpreset  pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=2     nf=1  as=4.64    ad=4.64    ps=32.6    pd=32.6    $ settles the hold node within a period
+XD     vpreset  vpreset   srep    vss  sky130_fd_pr__nfet_01v8_lvt W=5      L=2     nf=1  as=1.45    ad=1.45    ps=10.6    pd=10.6    $ degeneration copy at its lock overdrive
+
+* divider, vcm and vcm +- vdd/18
+XR01  vdd   t1    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ 3 kOhm units, 34 uA
+XR02  t1    t2    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR03  t2    t3    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR04  t3    t4    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR05  t4    t5    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR06  t5    t6    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR07  t6    t7    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR08  t7    vhi   vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR09  vhi   vcm   vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR10  vcm   vlo   vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR11  vlo   b1    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR12  b1    b2    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR13  b2    b3    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR14  b3    b4    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR15  b4    b5    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR16  b5    b6    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR17  b6    b7    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR18  b7    vss   vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+
+* decoupling
+XCM   vcm   vss   sky130_fd_pr__cap_mim_m3_1  W=50  L=50   $ 5 pF, holds the levels against the switched gates
+XCH   vhi   vss   sky130_fd_pr__cap_mim_m3_1  W=50  L=50   $ matches XCM
+XCL   vlo   vss   sky130_fd_pr__cap_mim_m3_1  W=50  L=50   $ matches XCM
+
+.ends

@@ -1,0 +1,93 @@
+.. ===========================================================================
+.. design_notes.rst    design failures met and their fixes
+.. ===========================================================================
+
+=========================
+frisk-gyrator design notes
+=========================
+
+1 Transconductor and ladder
+===========================
+
+Each note gives the failure, its cause and the fix.
+
+1. **Common-mode loop margin of 13 to 15 degrees.** The CMFB diode node carried
+   the gates of large, long PMOS loads, so its pole (about 25 MHz) sat below
+   the 95 MHz crossover. Narrow L = 1 PMOS for the diode family, long-channel
+   sense pairs and 50 fF MIM capacitors from each output to the CMFB node as a
+   lead path raised the margin to 47 degrees at tt, band 4.
+2. **Tail headroom at ss_cold.** Tails mirrored straight from vbn needed 0.18
+   to 0.21 V of saturation voltage. Each cell now makes its own low-density
+   tail line (a 2.5 uA copy of vbn into an nfet_01v8 W = 8, L = 2 diode), which
+   leaves 167 mV on the tails at ss_cold, band 4, with +-130 mV on each leg.
+3. **Negative-resistance load that changed sign with the band.** With the
+   cross and diode load pairs in strong inversion, the residual conductance
+   was +1.1% at band 4 and -2.5% at band 0, because their gm per uA changes
+   with the band current. They now run in weak inversion on a band-scaled
+   feed, which gives +1.7% (band 0) and +0.9% (band 4) at tt.
+4. **Phase error that changes with the band (open).** The Cgd of all 16 input
+   units gives about 1 degree of lag in every band, while the source-node
+   capacitance against the pair gm gives a lead that grows with the band
+   frequency. Neutralising dummies cured band 0 but added 0.5 pF a node and
+   left band 4 leading, so they were removed. Band 4 ripple stays near 1.4 dB.
+5. **Cell parasitics swamping the node capacitors.** Dummies, 80 fF lead
+   capacitors and 20 um input units put 1.76 pF of cell capacitance on node 1,
+   whose whole budget is 2.09 pF. Inputs of 10 um a unit, no dummies and 50 fF
+   lead capacitors brought it to 0.72 pF, and the MIM capacitors take the rest.
+
+2 Detectors and tuning chain
+============================
+
+1. **Native device as a charging diode.** A diode-connected nfet_03v3_nvt
+   conducts at zero gate-source voltage because its threshold is near zero,
+   so the first peak cell followed its input both ways and read 49 mV low. The
+   charger is now a standard-threshold device driven by the amplifier.
+2. **Charger well on the amplifier output.** The drain junction of a PMOS
+   charger whose well sat on the amplifier output was forward biased whenever
+   the output fell below the hold, and discharged it by 14 mV a period. Every
+   charger well is now on its supply.
+3. **Two integrators in the tracking loop.** A high-gain folded-cascode
+   amplifier with a dominant pole at its output, driving a common-source
+   charger into the hold capacitor, made two integrators in series. The
+   charger's gm moves over five decades, so no lead resistor kept the loop
+   stable, and the held values landed 4 to 15 mV wrong at band 4. The cells
+   now use a moderate-gain (about 40) amplifier whose output node stays fast,
+   so the hold capacitor is the loop's only integrator.
+4. **Charger idling far from its threshold.** With a gain-of-40 amplifier the
+   peak cell's output rests at the supply rail between peaks, and the charger
+   reached the peak late at band 4 (6.4 mV low). A standard-threshold charger
+   against an lvt mirror diode idles in subthreshold at balance, and a wider
+   charger (W = 16) removed the slew error; the cell reads within about 3 mV
+   at tt in bands 0 to 4.
+5. **Valley hold creeping below the valley.** The valley cell's NMOS charger
+   carried tens of nA at balance, so the hold crept 6 to 10 mV below the valley
+   over a read window at band 0. A wider, longer lvt mirror lowered the
+   balance level of the amplifier output below the charger's threshold.
+6. **Reset too weak at ss_cold.** A W = 2 um transmission gate could not bring
+   0.5 pF to the input within the 14 ns reset at band 4, ss_cold, and the peak
+   cell then overshot by 9.7 mV. The reset gates are now W = 8 um.
+7. **Charge sharing at the mux.** The integrator's input pairs (W = 120 um,
+   L = 2 um) present about 2 pF at their gates. The mux shared that charge
+   with the 0.5 pF hold of the next cell at every change, and a peak cell can
+   only correct upward, so the chain kept a memory of earlier periods. The
+   valley term now passes through matched native followers, as the peak term
+   does, so every detector output drives only a follower gate, and both terms
+   see the same follower gain (0.80).
+8. **Integrator folding devices in triode at band 4.** Folding devices of
+   W/L = 0.875 ran at 0.3 V with 0.49 V of overdrive, and the offset moved
+   3.5 mV a volt of output. W/L of at least 3.75 at L = 4 fixed it.
+9. **Integrator folding nodes at 0.095 V in band 0.** The cascode bias came
+   from a diode of the same threshold type as the cascodes. A standard-Vt bias
+   diode against lvt cascodes holds the folding nodes at 0.13 to 0.25 V.
+10. **Body effect between the integrator's pairs.** The two tails sat at
+    different voltages, which gave a gm mismatch and about 1 mV of offset.
+    Each pair's well is now tied to its own tail.
+
+3 Sequencer and switches
+========================
+
+1. **Clock edges skipped with a relaxed XSPICE tolerance.** With
+   `.option xtrtol=7` ngspice sometimes dropped the ramp-end breakpoint of the
+   clock source, and the step jumped over an edge, so every sequencer output
+   moved late by up to that step (0.47 ns once in 30 edges). Decks with the
+   sequencer keep XSPICE's own tolerance.

@@ -1,0 +1,133 @@
+.. ===========================================================================
+.. design_review.rst    findings of the plan review and their cover
+.. ===========================================================================
+
+=====================================
+frisk-gyrator design review findings
+=====================================
+
+1 Plan review
+=============
+
+The plan was reviewed before any design work, by reading and by arithmetic.
+Every finding below was fixed in the plan before the circuits were drawn up,
+and none eased a requirement. The table gives, for each finding, the case that
+fails, its severity, the fix, and the test or sign-off row that covers it now.
+A row that is not yet measured names the row that will cover it, and that row
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Terminations swapped (R_S = 1/(2 gm), R_L = 1/gm), every band and
+       corner: 1.43 dB of ripple with ideal cells.
+     - Serious
+     - R_L = R_S/2, one source cell, the load halved by scaling the last
+       state, 13 identical cells, capacitors 1.682, 2.378, 2.378 and 1.682
+       times gm/omega_p.
+     - Unit test tests/test_ladder.py rebuilds the ladder from the netlist's
+       cell counts and capacitors (0.51 +- 0.01 dB, f_c/f_p = 1.105); ripple row.
+   * - DR2
+     - Internal states swing to +372 mV per leg under the tuning wave at
+       ss_cold, past the +-130 mV the stack holds.
+     - Serious
+     - Internal states scaled with repeated cells, so no node swings more
+       than the output's 253 mV differential peak.
+     - Project row ladder_swing (fundamental-to-DC ratio at full and half
+       amplitude agree within 1% at ss_cold, band 4); tuned_cutoff at ss_cold.
+   * - DR3
+     - Tuning wave puts 67 to 133 mV of DC on every cell, so the loop locks a
+       compressed gm and the normal-mode cutoff lands high (+5.6% at k = 2).
+     - Serious
+     - Node scaling, k <= 0.5 per V^2 at every corner, pair gm at least three
+       times the cell gm, gm 125 uS at band 4.
+     - Project row gm_compression (large-signal gm at 0, 67 and 133 mV from
+       the gm bench); tuned_cutoff.
+   * - DR4
+     - Excess phase of 0.5 deg alone gives 0.86 dB of ripple at band 4.
+     - Serious
+     - Residual output conductance 0.5 to 1.5% of gm, netting with the
+       excess phase within +-0.3 deg at f_c.
+     - Project row gm_phase_error at bands 0 and 4; ripple row.
+   * - DR5
+     - Settling eased to tuning periods; 440 to 920 clock cycles at band 2.
+     - Serious
+     - Settling in 35.328 MHz clock cycles, loop time constant about 3.5
+       periods in every band, preset tracking the degeneration threshold,
+       tuning for 512 cycles or 32 periods.
+     - settle row (clock edges from vdd at 90%); loop_stability_typ in all
+       five bands.
+   * - DR6
+     - At band 4 a mux change and the leaving cell's reset fell on one clock
+       edge, about 2% of cutoff.
+     - Serious
+     - Quarter-period schedule by function (groups P and V), both clock
+       edges at band 4.
+     - Project row mux_reset_gap from the loop transient at band 4;
+       tuned_cutoff at band 4.
+   * - DR7
+     - The loop bench's .ac and .noise solved a fresh operating point with
+       the held node set by leakage.
+     - Serious
+     - Sequencer outputs low in HOLD, band decoded in kit gates, held node
+       tied to the transient's final V_ctrl through a noiseless resistor.
+     - Project rows op_matches_held_typ and op_matches_held (0.1 mV).
+   * - DR8
+     - Integrator offset through low-gm degenerated pairs at ss_cold, band 2,
+       about 4.5% of cutoff.
+     - Serious
+     - Fixed-area integrator devices on a bias scaled with 2^n, large and
+       long folding and mirror devices.
+     - cutoff_mismatch at bands 2 and 4 (30 samples at ss_cold).
+   * - DR9
+     - Hold drift 0.7 to 1.0% in 10 ms with 20 pF at ff_hot.
+     - Serious
+     - 40 pF hold capacitor, thin-oxide T-switch with its middle node tied to
+       vpreset while frozen, 5 pA budget with GMIN.
+     - drift row; project row hold_leakage (vhold bench at ff_hot).
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan found three more cases. They are listed in the
+following table with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - The ladder's own offset reaches the output 2.2 times one cell's input
+       offset, and no bench measures it, so a 1% tail and load match can move
+       the cutoff by 4% at three sigma.
+     - Serious
+     - A fixed-seed mismatch bench for the cell offset at ss_cold, held to
+       1.4 mV (1 sigma), its value fed to the model.
+     - Not built yet; listed in signoff/pending.
+   * - R2.2
+     - The output pins carry no defined next-stage load, and 0.42 pF per leg
+       more than assumed raises the ripple past 0.8 dB.
+     - Moderate
+     - The next stage is specified as 0.2 pF per leg (0.1 to 0.3 pF), the
+       nominal value is taken out of the output capacitor, and the loop bench
+       prints the ripple at both load limits.
+     - ripple row, judged at 0.1, 0.2 and 0.3 pF in every loop run.
+   * - R2.3
+     - A tune pin held high until busy falls restarts tuning on every clock
+       if the request is a level.
+     - Serious
+     - A request is a synchronized rising edge of tune, at least two clock
+       cycles wide.
+     - Project row tune_held_high (seq bench).

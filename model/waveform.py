@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+# ================================================================
+# waveform.py    ideal ladder response to the tuning square wave
+# ================================================================
+"""Ideal ladder output under the tuning square wave, as a bench stimulus.
+
+The ladder is the doubly terminated 0.5 dB Chebyshev of the filter in
+units where Gm = 1, with capacitors in units of Gm/omega_p and
+f_c = 1.105 f_p. The square wave steps from 0 to +200 mV differential at
+f0, rising at t = 0. The output is the periodic steady state for each
+requested ratio f_c/f0.
+"""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy as np
+from scipy.linalg import expm
+
+# ----------------------------------------------------------------
+# Ladder
+# ----------------------------------------------------------------
+CAPACITORS = (1.682, 2.378, 2.378, 1.682)
+CUTOFF_OVER_POLE = 1.105
+STEP_V = 0.2
+CLOCK_HZ = 35.328e6
+
+
+def target_hz(band):
+    """Tuning frequency f0 of a band, 35.328 MHz / 2^(5 - band)."""
+    if band not in range(5):
+        raise ValueError(f"band must be 0 to 4, got {band!r}")
+    return CLOCK_HZ / 2 ** (5 - band)
+
+
+def state_matrices():
+    """A and B of x' = A x + B vin, x = (n1, s2, n3, out), time in 1/omega_p."""
+    c1, c2, c3, c4 = CAPACITORS
+    a = np.array([
+        [-1 / c1, -2 / c1, 0, 0],
+        [1 / c2, 0, -1 / c2, 0],
+        [0, 2 / c3, 0, -1 / c3],
+        [0, 0, 2 / c4, -1 / c4],
+    ])
+    b = np.array([2 / c1, 0, 0, 0])
+    return a, b
+
+
+def periodic_output(ratio, points=256):
+    """Differential output over one period, steady state, sampled at k T / points.
+
+    Returns (phase, out) with phase in units of the period T = 1/f0.
+    """
+    if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and ratio > 0):
+        raise ValueError(f"ratio f_c/f0 must be a positive number, got {ratio!r}")
+    if points < 8 or points % 2:
+        raise ValueError("points must be an even number of at least 8")
+    a, b = state_matrices()
+    identity = np.eye(4)
+
+    # one period in units of 1/omega_p
+    period = 2 * math.pi * ratio / CUTOFF_OVER_POLE
+    step = period / points
+    phi = expm(a * step)
+    gamma = np.linalg.solve(a, (phi - identity) @ b)
+
+    # steady state at the rising edge
+    half = points // 2
+    phi_half = np.linalg.matrix_power(phi, half)
+    gamma_half = sum(np.linalg.matrix_power(phi, k) for k in range(half)) @ gamma
+    x0 = np.linalg.solve(identity - phi_half @ phi_half, phi_half @ gamma_half * STEP_V)
+
+    out = np.empty(points + 1)
+    x = x0
+    for k in range(points + 1):
+        out[k] = x[3]
+        drive = STEP_V if k < half else 0.0
+        x = phi @ x + gamma * drive
+    return np.arange(points + 1) / points, out
+
+
+def peak_valley(ratio, points=2048):
+    """Differential peak and valley at steady state, in volts."""
+    _, out = periodic_output(ratio, points)
+    return out.max(), out.min()
+
+
+# ----------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------
+def segments_waveform(ratios, periods, points):
+    """Concatenated steady-state periods, `periods` of each ratio in turn."""
+    times, values = [], []
+    for index, ratio in enumerate(ratios):
+        phase, out = periodic_output(ratio, points)
+        for period in range(periods):
+            start = index * periods + period
+            # the first sample of each period repeats the last of the one before
+            first = 0 if not times else 1
+            times.extend(start + phase[first:])
+            values.extend(out[first:])
+    return np.array(times), np.array(values)
+
+
+def pwl_text(times, values, band, sign):
+    """PWL pairs for one leg; time in seconds at a band, else in units of tper."""
+    pairs = []
+    for time, value in zip(times, values):
+        leg = sign * value / 2
+        if band is None:
+            pairs.append(f"{{{time:.6f}*tper}} {leg:.7f}")
+        else:
+            pairs.append(f"{time / target_hz(band):.6e} {leg:.7f}")
+    lines = []
+    for start in range(0, len(pairs), 6):
+        lines.append("+ " + "  ".join(pairs[start:start + 6]))
+    return "\n".join(lines)
+
+
+def write_stimulus(path, ratios, periods, points, band=None):
+    times, values = segments_waveform(ratios, periods, points)
+    header = [
+        "* tuning-wave ladder output, ratios f_c/f0 " + " ".join(f"{r:g}" for r in ratios)
+        + f", {periods} periods each, {points} points a period",
+    ]
+    if band is None:
+        header.append("* times in units of the tuning period, .param tper must be set by the deck")
+    body = []
+    for name, node, sign in (("vwave_p", "wave_p", 1), ("vwave_n", "wave_n", -1)):
+        body.append(f"{name} {node} vcm PWL(")
+        body.append(pwl_text(times, values, band, sign))
+        body.append("+ )")
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(header + body) + "\n")
+    return times, values
+
+
+# ----------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------
+BENCH_STIMULI = {
+    "tuning.pwl": ((1.0, 1.01, 0.99), 6, 128),
+    "offset.pwl": ((1.0, 1.01), 4, 128),
+}
+
+
+def positive_float(text):
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"not a positive number: {text}")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the ideal ladder's tuning-wave output as PWL sources.")
+    parser.add_argument("--ratio", type=positive_float, nargs="+", default=[1.0],
+                        help="f_c/f0 of each segment, in order")
+    parser.add_argument("--periods", type=int, default=6, help="periods of each segment")
+    parser.add_argument("--points", type=int, default=128, help="samples a period")
+    parser.add_argument("--band", type=int, choices=range(5),
+                        help="write times in seconds for this band, else in units of tper")
+    parser.add_argument("--output", default="build/waveforms/tuning.pwl")
+    parser.add_argument("--all", action="store_true",
+                        help="write every stimulus that the benches include into --out")
+    parser.add_argument("--out", default="build/waveforms", help="folder for --all")
+    args = parser.parse_args(argv)
+    if args.periods < 1:
+        parser.error("periods must be at least 1")
+
+    if args.all:
+        for name, (ratios, periods, points) in BENCH_STIMULI.items():
+            write_stimulus(pathlib.Path(args.out) / name, ratios, periods, points)
+        return 0
+
+    write_stimulus(args.output, args.ratio, args.periods, args.points, args.band)
+    for ratio in args.ratio:
+        peak, valley = peak_valley(ratio)
+        print(f"ratio {ratio:g}: peak {peak * 1e3:.3f} mV, valley {valley * 1e3:.3f} mV, "
+              f"peak/valley {peak / valley:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,207 @@
+// ============================================================================
+// tune_seq.sv    tuning sequencer: divider, detector schedule, preset, freeze
+// ============================================================================
+
+module tune_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       tune,
+    input  logic [2:0] band,
+    output logic       sq,
+    output logic       tune_mode,
+    output logic       preset,
+    output logic       track,
+    output logic       rst_pa,
+    output logic       rst_pb,
+    output logic       rst_va,
+    output logic       rst_vb,
+    output logic       sel_p,
+    output logic       sel_v,
+    output logic       busy,
+    output logic       band_err
+);
+
+  typedef enum logic [1:0] {HOLD = 2'd0, PRESET = 2'd1, TUNE = 2'd2} state_t;
+
+  // --------------------------------------------------------------------------
+  // Timing per band
+  // --------------------------------------------------------------------------
+
+  // period of sq in clock cycles
+  function automatic logic [10:0] period(input logic [2:0] n);
+    period = 11'd32 >> n;
+  endfunction
+
+  // TUNE is 512 clock cycles or 32 periods, whichever is longer
+  function automatic logic [10:0] tune_length(input logic [2:0] n);
+    tune_length = (n == 3'd0) ? 11'd1024 : 11'd512;
+  endfunction
+
+  // Detector schedule at one half clock cycle, as {rst_va, rst_vb, rst_pa,
+  // rst_pb, sel_v, sel_p}. Time is counted in quarter periods over two
+  // periods, starting at a rising edge of sq.
+  function automatic logic [5:0] schedule(input state_t    state,
+                                          input logic [2:0] n,
+                                          input logic [5:0] count,
+                                          input logic       half);
+    logic [5:0] phase;
+    logic [6:0] halves;
+    logic [2:0] quarter;
+    logic       first;
+
+    phase   = count & (6'h3f >> n);
+    halves  = {phase, half};
+    quarter = 3'(halves >> (3'd4 - n));
+    first   = (state == PRESET);
+
+    if (state == HOLD)
+      schedule = 6'b0;
+    else begin
+      schedule[5] = (quarter == 3'd0);
+      schedule[4] = (quarter == 3'd4);
+      schedule[3] = (quarter == 3'd2);
+      // Cell B of group P is also reset in PRESET, beside cell A, because it
+      // is read for the first quarter period of TUNE and has not been reset
+      // in this tuning phase otherwise.
+      schedule[2] = (quarter == 3'd6) | (first & (quarter == 3'd2));
+      schedule[1] = (quarter >= 3'd3) & (quarter <= 3'd6);
+      schedule[0] = (quarter >= 3'd5) | (quarter == 3'd0);
+    end
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Reset synchronizer
+  // --------------------------------------------------------------------------
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // --------------------------------------------------------------------------
+  // Pin synchronizers and requests
+  // --------------------------------------------------------------------------
+
+  logic [1:0] tune_sync;
+  logic       tune_last;
+  logic [2:0] band_meta;
+  logic [2:0] band_sync;
+  logic [2:0] band_last;
+  logic [1:0] settle;
+  logic       ready;
+  logic       start_request;
+  logic [2:0] band_eff;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      tune_sync <= 2'b00;
+      tune_last <= 1'b0;
+      band_meta <= 3'd0;
+      band_sync <= 3'd0;
+      band_last <= 3'd0;
+      settle    <= 2'd0;
+    end else begin
+      tune_sync <= {tune_sync[0], tune};
+      tune_last <= tune_sync[1];
+      band_meta <= band;
+      band_sync <= band_meta;
+      band_last <= band_sync;
+      if (!ready) settle <= settle + 2'd1;
+    end
+
+  // Requests are ignored until the synchronizers hold the pins, and the
+  // release of reset then makes the first one.
+  assign ready         = (settle == 2'd3);
+  assign start_request = (settle == 2'd2)
+                       | (ready & tune_sync[1] & ~tune_last)
+                       | (ready & (band_sync != band_last));
+  assign band_eff      = (band_sync > 3'd4) ? 3'd4 : band_sync;
+
+  // --------------------------------------------------------------------------
+  // State and phase counter
+  // --------------------------------------------------------------------------
+
+  state_t      state;
+  state_t      state_next;
+  logic [10:0] count;
+  logic [10:0] count_next;
+  logic [2:0]  band_run;
+  logic [2:0]  band_next;
+
+  always_comb begin
+    state_next = state;
+    count_next = count + 11'd1;
+    band_next  = band_run;
+    if (start_request) begin
+      state_next = PRESET;
+      count_next = 11'd0;
+      band_next  = band_eff;
+    end else
+      case (state)
+        PRESET:
+          if (count == period(band_run) - 11'd1)
+            state_next = TUNE;
+        TUNE:
+          if (count == period(band_run) + tune_length(band_run) - 11'd1) begin
+            state_next = HOLD;
+            count_next = 11'd0;
+          end
+        default:
+          count_next = 11'd0;
+      endcase
+  end
+
+  // --------------------------------------------------------------------------
+  // Rising-edge registers
+  // --------------------------------------------------------------------------
+
+  logic [5:0] early;
+  logic [5:0] late;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      state     <= HOLD;
+      count     <= 11'd0;
+      band_run  <= 3'd0;
+      sq        <= 1'b0;
+      tune_mode <= 1'b0;
+      preset    <= 1'b0;
+      track     <= 1'b0;
+      busy      <= 1'b0;
+      band_err  <= 1'b0;
+      early     <= 6'b0;
+    end else begin
+      state     <= state_next;
+      count     <= count_next;
+      band_run  <= band_next;
+      sq        <= (state_next != HOLD) & ~count_next[4'd4 - {1'b0, band_next}];
+      tune_mode <= (state_next != HOLD);
+      preset    <= (state_next == PRESET);
+      track     <= (state_next == TUNE);
+      busy      <= (state_next != HOLD);
+      band_err  <= (band_sync > 3'd4);
+      early     <= schedule(state_next, band_next, count_next[5:0], 1'b0)
+                 | schedule(state_next, band_next, count_next[5:0], 1'b1);
+    end
+
+  // --------------------------------------------------------------------------
+  // Falling-edge registers
+  // --------------------------------------------------------------------------
+
+  // At band 4 a quarter period is half a clock cycle, so resets end and
+  // muxes switch on falling edges there. Each schedule output is the AND of a
+  // rising-edge and a falling-edge register, each covering the output over
+  // its own whole clock cycle. The two never switch at one instant, so the
+  // AND cannot glitch.
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) late <= 6'b0;
+    else          late <= schedule(state, band_run, count[5:0], 1'b1)
+                        | schedule(state_next, band_next, count_next[5:0], 1'b0);
+
+  assign {rst_va, rst_vb, rst_pa, rst_pb, sel_v, sel_p} = early & late;
+
+endmodule

@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+# =============================================================================
+# size_cells.py    device widths from the gm/ID tables
+# =============================================================================
+"""Width of each key device for its current and gm/ID, against the netlist.
+
+Each entry names the device in its cell, the current it carries at band 4 and
+typical, and the gm/ID chosen for it. The width comes from the current density
+that the typical table gives at that gm/ID. The netlist's width is printed
+beside it, with the gm/ID that the netlist's width gives at the slow and fast
+corners.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import gmid  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# cell, instance, device, length, drain current (A), gm/ID (1/V), reason
+CHOICES = [
+    ("gm_cell", "XI4P", "nfet_01v8_lvt", 0.5, 32e-6, 22.0, "pair near weak inversion, gm several times the cell Gm"),
+    ("gm_cell", "XT4P", "nfet_01v8", 2.0, 32e-6, 19.0, "tail at low density for headroom"),
+    ("integrator", "XMA1", "pfet_01v8_lvt", 2.0, 8e-6, 15.0, "near weak inversion, Gm scales with the band bias"),
+    ("sfollow", "XM1", "nfet_03v3_nvt", 0.9, 100e-6, 16.0, "follower, low overdrive"),
+    ("peak_cell", "XM1", "nfet_01v8_lvt", 0.5, 20e-6, 16.0, "fast amplifier pair"),
+    ("valley_cell", "XM1", "pfet_01v8_lvt", 0.5, 10e-6, 12.5, "amplifier pair with headroom at 1.62 V"),
+]
+
+
+def netlist_width(cell, instance):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    match = re.search(rf"(?m)^{instance}\s.*?\bW=([0-9.]+)", text)
+    if not match:
+        raise ValueError(f"cells/{cell}.spice has no instance {instance} with a width")
+    return float(match[1])
+
+
+def density_at(table, device, length, gm_over_id):
+    """Current per micron at the given gm/ID, on the falling side of the gm/ID curve."""
+    columns = table[(device, length)]
+    ratio, density = columns["gm_over_id"], columns["id_per_um"]
+    peak = int(np.argmax(ratio))
+    falling_ratio, falling_density = ratio[peak:], density[peak:]
+    if not falling_ratio.min() <= gm_over_id <= falling_ratio.max():
+        raise ValueError(f"{device} L={length}: gm/ID {gm_over_id} is outside {falling_ratio.min():.1f} to {falling_ratio.max():.1f}")
+    order = np.argsort(falling_ratio)
+    return float(np.interp(gm_over_id, falling_ratio[order], falling_density[order]))
+
+
+def ratio_at(table, device, length, density):
+    columns = table[(device, length)]
+    return float(np.interp(density, columns["id_per_um"], columns["gm_over_id"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", default="build/sizing", help="folder of gmid_CORNER.csv")
+    args = parser.parse_args(argv)
+    tables = {}
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        path = Path(args.tables) / f"gmid_{corner}.csv"
+        if not path.is_file():
+            print(f"size_cells: {path} is missing; run sizing/gmid.py first", file=sys.stderr)
+            return 1
+        tables[corner] = gmid.read(path)
+
+    print(f"{'cell':<12} {'device':<6} {'type':<14} {'L':>4} {'I uA':>6} {'gm/ID':>6} {'W calc':>7} {'W net':>6}"
+          f" {'gm/ID ss':>8} {'gm/ID ff':>8}  reason")
+    for cell, instance, device, length, current, target, reason in CHOICES:
+        width = current / density_at(tables["tt"], device, length, target)
+        actual = netlist_width(cell, instance)
+        slow = ratio_at(tables["ss_cold"], device, length, current / actual)
+        fast = ratio_at(tables["ff_hot"], device, length, current / actual)
+        print(f"{cell:<12} {instance:<6} {device:<14} {length:>4g} {current * 1e6:>6.1f} {target:>6.1f} {width:>7.1f}"
+              f" {actual:>6.1f} {slow:>8.1f} {fast:>8.1f}  {reason}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,55 @@
+# =============================================================================
+# test_sizing.py    gm/ID table reading and width lookup
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import gmid  # noqa: E402
+import size_cells  # noqa: E402
+
+HEADER = "device,l_um,vgs,id_per_um,gm_over_id,gm_per_um,gds_per_um\n"
+
+
+def synthetic(tmp_path):
+    """A square-law device above a 0.4 V threshold, 1 uA/um at 0.1 V overdrive."""
+    rows = []
+    for vgs in np.arange(0.45, 1.2, 0.01):
+        overdrive = vgs - 0.4
+        density = 1e-6 * (overdrive / 0.1) ** 2
+        rows.append(f"nfet_test,0.5,{vgs:.3f},{density:.6g},{2 / overdrive:.6g},{2 * density / overdrive:.6g},1e-9")
+    path = tmp_path / "table.csv"
+    path.write_text("# synthetic\n" + HEADER + "\n".join(rows) + "\n")
+    return path
+
+
+def test_density_at_known_overdrive(tmp_path):
+    table = gmid.read(synthetic(tmp_path))
+    # gm/ID = 2/Vov = 10 at 0.2 V overdrive, where the density is 4 uA/um
+    assert size_cells.density_at(table, "nfet_test", 0.5, 10.0) == pytest.approx(4e-6, rel=0.03)
+    # a factor of two in gm/ID is a factor of four in density
+    assert size_cells.density_at(table, "nfet_test", 0.5, 20.0) == pytest.approx(1e-6, rel=0.05)
+
+
+def test_density_outside_table_fails(tmp_path):
+    table = gmid.read(synthetic(tmp_path))
+    with pytest.raises(ValueError):
+        size_cells.density_at(table, "nfet_test", 0.5, 100.0)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "bad.csv"
+    path.write_text("device,length\nnfet,0.5\n")
+    with pytest.raises(ValueError):
+        gmid.read(path)
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(SystemExit):
+        gmid.main(["nokit_corner"])

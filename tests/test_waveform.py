@@ -1,0 +1,77 @@
+# ================================================================
+# test_waveform.py    known answers of the tuning-wave model
+# ================================================================
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import waveform  # noqa: E402
+
+SCRIPT = pathlib.Path(waveform.__file__)
+
+
+# ratio at lock
+def test_lock_ratio_is_nineteen():
+    peak, valley = waveform.peak_valley(1.0)
+    assert peak / valley == pytest.approx(19.0, rel=0.01)
+    assert peak == pytest.approx(0.2533, abs=0.002)
+    assert valley == pytest.approx(0.0133, abs=0.001)
+
+
+# direction and size of the error
+def test_error_moves_with_cutoff():
+    # a cutoff 5% high leaves the valley under peak/19, 5% low leaves it above
+    high_peak, high_valley = waveform.peak_valley(1.05)
+    low_peak, low_valley = waveform.peak_valley(0.95)
+    assert high_valley - high_peak / 19 < -0.02
+    assert low_valley - low_peak / 19 > 0.02
+
+
+def test_error_slope_near_lock():
+    # e = valley - peak/19 moves by about 6.2 mV for each 1% of cutoff
+    def error(ratio):
+        peak, valley = waveform.peak_valley(ratio)
+        return valley - peak / 19
+    slope_mv = (error(1.01) - error(0.99)) / 2 * 1e3
+    assert slope_mv == pytest.approx(-6.2, rel=0.05)
+
+
+# extremes at the documented phases
+def test_extreme_phases():
+    phase, out = waveform.periodic_output(1.0, 1024)
+    assert phase[out.argmax()] == pytest.approx(0.93, abs=0.01)
+    assert phase[out.argmin()] == pytest.approx(0.43, abs=0.01)
+
+
+# stimulus file
+def test_stimulus_legs_are_opposite(tmp_path):
+    path = tmp_path / "wave.pwl"
+    waveform.write_stimulus(path, [1.0, 1.01], 2, 16, band=4)
+    text = path.read_text()
+    assert text.count("PWL(") == 2
+    assert "vwave_p wave_p vcm" in text and "vwave_n wave_n vcm" in text
+    first_p = text.split("vwave_p")[1].split("\n")[1].split()[2]
+    first_n = text.split("vwave_n")[1].split("\n")[1].split()[2]
+    assert float(first_p) == pytest.approx(-float(first_n))
+
+
+# bad input
+@pytest.mark.parametrize("ratio", [0, -1.0, float("nan"), "1.0"])
+def test_bad_ratio_fails(ratio):
+    with pytest.raises(ValueError):
+        waveform.periodic_output(ratio)
+
+
+def test_bad_band_fails():
+    with pytest.raises(ValueError):
+        waveform.target_hz(5)
+
+
+@pytest.mark.parametrize("args", [["--ratio", "abc"], ["--ratio", "-1"], ["--band", "7"], ["--periods", "0"]])
+def test_garbled_command_line_fails(args, tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT), *args, "--output", str(tmp_path / "w.pwl")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
