@@ -41,17 +41,17 @@ Xvl  inv  hold_v  rst  rstb  vbn  vdd  0  valley_cell
 *----------------------------------------------------------------
 .control
 set num_threads=1
-save inp inv hold_p hold_v
+save inp inv hold_p hold_v xpk.sense xvl.sense
 
-* the hold node is internal to the loop, so the return ratio comes from the
-* closed loop of this unity-feedback follower, T = H/(1-H) with H = hold/in
+* the return ratio comes from the closed loop of this unity-feedback
+* follower, T = H/(1-H), with H taken at the node that the amplifier senses
 let pm_worst = 180
 foreach load 3e-8 1e-7 3e-7 1e-6 2e-6
   alter @ipk[dc] = $load
   alter @ivl[dc] = $load
   ac dec 40 1e4 1e11
-  let tp = (v(hold_p)/v(inp))/(1-v(hold_p)/v(inp))
-  let tv = (v(hold_v)/v(inv))/(1-v(hold_v)/v(inv))
+  let tp = (v(xpk.sense)/v(inp))/(1-v(xpk.sense)/v(inp))
+  let tv = (v(xvl.sense)/v(inv))/(1-v(xvl.sense)/v(inv))
   let tpdb = db(tp)
   let tvdb = db(tv)
   let tpph = 180/pi*cph(tp)

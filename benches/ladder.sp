@@ -6,6 +6,7 @@
 .param cap_scale = 1.0
 .param vctrl = 1.07
 .param fwave = {1.104e6 * pow(2, band)}
+.param wamp  = 0.2
 
 *----------------------------------------------------------------
 * Include
@@ -33,7 +34,7 @@ Venb3  enb3   0      {band >= 3 ? 0 : vdd}
 Venb4  enb4   0      {band >= 4 ? 0 : vdd}
 
 * tuning wave or ac input, differential about vcm
-Vwave  wave   0      dc 0  ac 1  pulse(0 0.2 {0.25 / fwave} 1n 1n {0.5 / fwave - 1n} {1 / fwave})
+Vwave  wave   0      dc 0  ac 1  pulse(0 {wamp} {0.25 / fwave} 1n 1n {0.5 / fwave - 1n} {1 / fwave})
 Esrcp  srcp   vcm    wave  0  0.5
 Esrcn  srcn   vcm    wave  0  -0.5
 Rsrcp  srcp   inp    1k
@@ -159,5 +160,16 @@ let valley_mv = 1000 * valley
 echo "peak_mv = $&peak_mv"
 echo "valley_mv = $&valley_mv"
 echo "peak_valley_ratio = $&ratio"
+set wr_singlescale
+set wr_vecnames
+wrdata wave_full.txt vd
+
+* half amplitude, for the swing check of the internal states
+alterparam wamp = 0.1
+reset
+alter vctrl dc = $vlock
+tran $tmax $tstop 0 $tmax
+let vd = v(outp) - v(outn)
+wrdata wave_half.txt vd
 .endc
 .end

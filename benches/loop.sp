@@ -16,7 +16,7 @@
 .param tclk      = {1/35.328e6}
 .param ratio     = {pow(2, 5 - band)}
 .param trst      = 300n
-.param tfreeze   = {trst + (8 + ratio + max(512, 32*ratio))*tclk}
+.param tfreeze   = {trst + (8 + 64 + max(256, 32*ratio))*tclk}
 .param ncycles   = {floor((tfreeze - trst)/tclk) + 12}
 .param thd3      = {tfreeze + 1u}
 .param tend      = {thd3 + 3u + 10m}
@@ -27,8 +27,8 @@
 *----------------------------------------------------------------
 * Supplies and reference
 *----------------------------------------------------------------
-Vdd      vdd      0  PWL(0 0 100n {vdd})
-Vdd_dig  vdd_dig  0  PWL(0 0 100n {vdd_dig})
+Vdd      vdd      0  DC {vdd} PWL(0 0 100n {vdd})
+Vdd_dig  vdd_dig  0  DC {vdd_dig} PWL(0 0 100n {vdd_dig})
 Vref     vref     0  {vdd}
 Iref     vref     ibias  10u
 
@@ -79,7 +79,8 @@ Rtie     tie      xdut.vctrl  {rtie}  noisy=0
 Xdut     inp inn outp outn ibias clk rst_n tune band0 band1 band2
 +        busy band_err vdd vdd_dig 0  frisk_gyrator
 
-.tran 1n {tend} 0 1u
+.option klu xtrtol=7
+.tran 1n {tend} 0 20u
 
 *----------------------------------------------------------------
 * Measure
@@ -113,6 +114,7 @@ echo "op_vctrl_error_mv = $&op_error"
 ac dec 100 1k 200meg
 let gain = mag(v(outp) - v(outn))
 wrdata ac_load_nom.txt gain
+option sparse
 noise v(outp, outn) Vacp dec 50 1k 200meg
 setplot noise1
 wrdata noise.txt onoise_spectrum

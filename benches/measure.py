@@ -236,3 +236,18 @@ def average(time, value, start, end):
         raise MeasureError("the averaging window lies outside the waveform")
     grid = np.union1d(time[(time > start) & (time < end)], [start, end])
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (end - start))
+
+
+def fundamental_over_dc(time, value, frequency, start, cycles=1, points=256):
+    """Amplitude of the fundamental over the mean, over whole cycles from start."""
+    time, value = _series(time, value)
+    end = start + cycles / frequency
+    if start < time[0] or end > time[-1] + 1e-15:
+        raise MeasureError("the analysis window lies outside the waveform")
+    grid = start + np.arange(points * cycles) / (points * frequency)
+    sample = np.interp(grid, time, value)
+    mean = np.mean(sample)
+    if mean == 0:
+        raise MeasureError("the waveform has no DC component")
+    fundamental = 2 * abs(np.mean(sample * np.exp(-2j * np.pi * frequency * (grid - start))))
+    return float(fundamental / abs(mean))

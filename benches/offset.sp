@@ -6,13 +6,14 @@
 * Include
 *----------------------------------------------------------------
 .include ../netlist/tuning.spice
-.include ../build/waveforms/offset.pwl
+.include ../build/waveforms/tuning.pwl
 
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-* four periods at f_c/f0 = 1, then four at 1.01; on the ideal ladder e moves
-* from -0.005 to -6.215 mV, which is also the sensitivity for 1 % of cutoff
+* six periods at f_c/f0 = 1, then six at 1.01, of the tuning stimulus; on the
+* ideal ladder e moves from -0.005 to -6.215 mV, the sensitivity for 1 % of
+* cutoff. The chain needs four periods to forget its start.
 .param tper      = {1/(1.104e6*2**band)}
 .param edge      = 0.2n
 
@@ -57,7 +58,7 @@ Xdut  outp outn rst_pa rstb_pa rst_pb rstb_pb rst_va rstb_va rst_vb rstb_vb
 *----------------------------------------------------------------
 * Measure
 *----------------------------------------------------------------
-.tran {tper/128} {8*tper} 0 {tper/128}
+.tran {tper/128} {12*tper} 0 {tper/128}
 
 * the period reaches the control block as a node voltage
 Vtper  tper_node  0  {tper}
@@ -69,12 +70,12 @@ run
 
 * mean integrator current over the last two periods of each segment
 let tp = v(tper_node)[0]
-let t2 = 2*tp
 let t4 = 4*tp
 let t6 = 6*tp
-let t8 = 8*tp
-meas tran iout_lock avg vint#branch from=$&t2 to=$&t4
-meas tran iout_high avg vint#branch from=$&t6 to=$&t8
+let t10 = 10*tp
+let t12 = 12*tp
+meas tran iout_lock avg vint#branch from=$&t4 to=$&t6
+meas tran iout_high avg vint#branch from=$&t10 to=$&t12
 
 let gm_us = (iout_lock-iout_high)/6.210e-3*1e6
 echo "gm_us = $&gm_us"

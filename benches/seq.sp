@@ -14,10 +14,10 @@
 .param tclk     = {1/fclk}
 .param band_run = {min(band, 4)}
 .param period   = {pow(2, 5 - band_run)}
-.param tunelen  = {max(512, 32*period)}
+.param tunelen  = {max(256, 32*period)}
 .param t_release = {5*tclk + 0.3*tclk}
-.param t_request = {t_release + (period + tunelen + 30)*tclk}
-.param t_drop    = {t_request + (period + tunelen + 40)*tclk}
+.param t_request = {t_release + (64 + tunelen + 30)*tclk}
+.param t_drop    = {t_request + (64 + tunelen + 40)*tclk}
 .param t_stop    = {t_drop + 40*tclk}
 
 *----------------------------------------------------------------
@@ -168,8 +168,8 @@ if nb gt 4
   let nb = 4
 end
 let per = 32/(2^nb)
-let tunelen = 512
-if per gt 16
+let tunelen = 256
+if per gt 8
   let tunelen = 32*per
 end
 let tclk = 1/35.328e6
@@ -244,7 +244,7 @@ echo "quarter_period_ns = $&quarter_ns"
 let busy_d = v(busy) gt vh
 let n_last = length(busy_d) - 1
 let n_prev = n_last - 1
-let t_req = tclk*(5.3 + per + tunelen + 30)
+let t_req = tclk*(5.3 + 64 + tunelen + 30)
 let busy_rise = (busy_d[1,$&n_last] - busy_d[0,$&n_prev]) gt 0.5
 let late = time[1,$&n_last] gt t_req
 let phases = mean(busy_rise*late)*length(late)

@@ -50,7 +50,11 @@ Cnextn outn   0      0.2p
 *----------------------------------------------------------------
 .control
 set num_threads=1
-save vdd xlad.n1p xlad.n1n xlad.s2p xlad.s2n xlad.n3p xlad.n3n outp outn
+save vdd vcm xlad.n1p xlad.n1n xlad.s2p xlad.s2n xlad.n3p xlad.n3n outp outn
+
+* A node counts as started once its common mode, taken against vcm, stays
+* within 20 mV of its final value. vcm follows vdd/2 while the supply still
+* ramps, and the CMFB's static offset is the gm bench's to judge.
 
 * fast ramp, 100 ns
 tran 10n 10u 0 20n uic
@@ -59,14 +63,20 @@ let cm1 = (v(xlad.n1p) + v(xlad.n1n)) / 2
 let cm2 = (v(xlad.s2p) + v(xlad.s2n)) / 2
 let cm3 = (v(xlad.n3p) + v(xlad.n3n)) / 2
 let cm4 = (v(outp) + v(outn)) / 2
-let last = length(time) - 1
-let out1 = abs(cm1 - cm1[last]) gt 0.02
-let out2 = abs(cm2 - cm2[last]) gt 0.02
-let out3 = abs(cm3 - cm3[last]) gt 0.02
-let out4 = abs(cm4 - cm4[last]) gt 0.02
+let d1 = cm1 - v(vcm)
+let out1 = abs(d1 - d1[length(time) - 1]) gt 0.02
+let d2 = cm2 - v(vcm)
+let out2 = abs(d2 - d2[length(time) - 1]) gt 0.02
+let d3 = cm3 - v(vcm)
+let out3 = abs(d3 - d3[length(time) - 1]) gt 0.02
+let d4 = cm4 - v(vcm)
+let out4 = abs(d4 - d4[length(time) - 1]) gt 0.02
 let outside = out1 + out2 + out3 + out4 gt 0
 let tlast = vecmax(time * outside)
 let settle = (tlast - t90) * 1e6
+if settle lt 0
+  let settle = 0
+end
 echo "settle_us = $&settle"
 
 * slow ramp, 100 us
@@ -78,14 +88,20 @@ let cm1 = (v(xlad.n1p) + v(xlad.n1n)) / 2
 let cm2 = (v(xlad.s2p) + v(xlad.s2n)) / 2
 let cm3 = (v(xlad.n3p) + v(xlad.n3n)) / 2
 let cm4 = (v(outp) + v(outn)) / 2
-let last = length(time) - 1
-let out1 = abs(cm1 - cm1[last]) gt 0.02
-let out2 = abs(cm2 - cm2[last]) gt 0.02
-let out3 = abs(cm3 - cm3[last]) gt 0.02
-let out4 = abs(cm4 - cm4[last]) gt 0.02
+let d1 = cm1 - v(vcm)
+let out1 = abs(d1 - d1[length(time) - 1]) gt 0.02
+let d2 = cm2 - v(vcm)
+let out2 = abs(d2 - d2[length(time) - 1]) gt 0.02
+let d3 = cm3 - v(vcm)
+let out3 = abs(d3 - d3[length(time) - 1]) gt 0.02
+let d4 = cm4 - v(vcm)
+let out4 = abs(d4 - d4[length(time) - 1]) gt 0.02
 let outside = out1 + out2 + out3 + out4 gt 0
 let tlast = vecmax(time * outside)
 let settle = (tlast - t90) * 1e6
+if settle lt 0
+  let settle = 0
+end
 echo "settle_us = $&settle"
 .endc
 .end

@@ -27,8 +27,16 @@ XS4    ibint    seg_enb4  leg4    vdd  sky130_fd_pr__pfet_01v8     W=1      L=0.
 * preset, tracks the degeneration device
 XF     vdd      vcm       srep    vss  sky130_fd_pr__nfet_01v8_lvt W=10     L=0.5   nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ one input unit at its own density
 XT     srep     vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ follower and diode current
-XC     vpreset  pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=2     nf=1  as=4.64    ad=4.64    ps=32.6    pd=32.6    $ settles the hold node within a period
-XD     vpreset  vpreset   srep    vss  sky130_fd_pr__nfet_01v8_lvt W=5      L=2     nf=1  as=1.45    ad=1.45    ps=10.6    pd=10.6    $ degeneration copy at its lock overdrive
+XC     vdio     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=2     nf=1  as=4.64    ad=4.64    ps=32.6    pd=32.6    $ 16 uA into the tracking diode
+XD     vdio     vdio      srep    vss  sky130_fd_pr__nfet_01v8_lvt W=4.3    L=2     nf=1  as=1.25    ad=1.25    ps=9.18    pd=9.18    $ degeneration copy at its lock overdrive
+
+* preset buffer, unity gain
+* The hold capacitor sets the dominant pole, so the follower needs no compensation.
+XAT    atail    vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=24     L=2     nf=2  as=4.06    ad=3.48    ps=27.2    pd=24.6    $ 60 uA, slews 40 pF at 1.5 V/us
+XAP    amir     vdio      atail   vss  sky130_fd_pr__nfet_01v8     W=10     L=1     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ long, low offset near 1 V
+XAN    vpreset  vpreset   atail   vss  sky130_fd_pr__nfet_01v8     W=10     L=1     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ matches XAP
+XAM    amir     amir      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=10     L=1     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ mirror pole far above 2 MHz
+XAO    vpreset  amir      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=10     L=1     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ matches XAM
 
 * divider, vcm and vcm +- vdd/18
 XR01  vdd   t1    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ 3 kOhm units, 34 uA

@@ -91,3 +91,32 @@ Each note gives the failure, its cause and the fix.
    clock source, and the step jumped over an edge, so every sequencer output
    moved late by up to that step (0.47 ns once in 30 edges). Decks with the
    sequencer keep XSPICE's own tolerance.
+2. **Preset that could not reach the hold capacitor.** With a one-period
+   preset (57 ns at band 4) through the T-switch from the unbuffered vpreset
+   diode, V_ctrl started the tuning phase near 0 V and the integrator slewed it
+   up for 7 us at band 4 and for the whole tuning phase at band 0, where the
+   loop froze 68% low. The preset now lasts 64 clock cycles (at least one
+   period in every band) from a buffered vpreset.
+3. **Simulation time of the closed loop.** Every clock edge costs ngspice 15
+   to 40 timepoints, because XSPICE tightens the truncation tolerance and the
+   kit gates switch in about 100 ps. The first closed-loop run took more than
+   15 minutes for 20 us. Four changes brought a band-4 run to about 19,000
+   timepoints: KLU for the transient (1.4 times faster, with the sparse solver
+   put back for .noise), `.option xtrtol=7` with the occasional late edge of
+   note 1 accepted, a tuning phase of 256 clock cycles or 32 periods in place
+   of 512 cycles or 32 periods, and a square wave and detector schedule that
+   idle until the last two periods of the preset.
+4. **Operating point with the supplies at zero.** The supplies ramp from 0 V
+   in the transient, and their PWL value at time zero also set the .op of the
+   normal-mode analyses, so the first .ac saw an unpowered filter. The supply
+   sources now carry their DC value beside the ramp.
+
+4 Measurement definitions
+=========================
+
+1. **Start-up against a moving reference.** After the 90% point of a 100 us
+   supply ramp, vdd/2 still moves by 90 mV, so no node that follows vcm can be
+   within 20 mV of its final value in under 7.8 us. The start-up bench takes
+   each node's common mode against vcm, and counts the time until that
+   difference stays within 20 mV of its final value. The CMFB's static offset
+   is judged by the gm bench.

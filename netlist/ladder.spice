@@ -26,10 +26,10 @@ XD2   n3p  n3n  outp outn vctrl vcm seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_
 XD3   outn outp outp outn vctrl vcm seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_enb0 seg_enb1 seg_enb2 seg_enb3 seg_enb4 vbn vdd vss gm_cell
 
 * node capacitors, scaled by cap_scale
-XK1   n1p   n1n   sky130_fd_pr__cap_mim_m3_1  W={26.03*sqrt(cap_scale)}  L={26.03*sqrt(cap_scale)}    $ 1.682 units, 1.371 pF after 715 fF of cells
-XK2   s2p   s2n   sky130_fd_pr__cap_mim_m3_1  W={34.08*sqrt(cap_scale)}  L={34.08*sqrt(cap_scale)}    $ 2.378 units, 2.344 pF after 608 fF of cells
-XK3   n3p   n3n   sky130_fd_pr__cap_mim_m3_1  W={34.03*sqrt(cap_scale)}  L={34.03*sqrt(cap_scale)}    $ 2.378 units, 2.336 pF after 616 fF of cells
-XK4   outp  outn  sky130_fd_pr__cap_mim_m3_1  W={26.90*sqrt(cap_scale)}  L={26.90*sqrt(cap_scale)}    $ 1.682 units, 1.464 pF after 502 fF of cells
+XK1   n1p   n1n   sky130_fd_pr__cap_mim_m3_1  W={24.40*sqrt(cap_scale)}  L={24.40*sqrt(cap_scale)}    $ 1.682 units, 1.206 pF after 880 fF of cells
+XK2   s2p   s2n   sky130_fd_pr__cap_mim_m3_1  W={32.32*sqrt(cap_scale)}  L={32.32*sqrt(cap_scale)}    $ 2.378 units, 2.109 pF after 843 fF of cells
+XK3   n3p   n3n   sky130_fd_pr__cap_mim_m3_1  W={32.50*sqrt(cap_scale)}  L={32.50*sqrt(cap_scale)}    $ 2.378 units, 2.132 pF after 820 fF of cells
+XK4   outp  outn  sky130_fd_pr__cap_mim_m3_1  W={25.69*sqrt(cap_scale)}  L={25.69*sqrt(cap_scale)}    $ 1.682 units, 1.335 pF after 630 fF of cells
 
 * estimated wire load
 Cwn1p   n1p   vss  15f

@@ -32,9 +32,27 @@ module tune_seq (
     period = 11'd32 >> n;
   endfunction
 
-  // TUNE is 512 clock cycles or 32 periods, whichever is longer
+  // PRESET lasts 64 clock cycles, at least one period in every band, so the
+  // buffered vpreset can slew the 40 pF hold capacitor
+  localparam logic [10:0] PRESET_CYCLES = 11'd64;
+
+  // TUNE is 256 clock cycles or 32 periods, whichever is longer
   function automatic logic [10:0] tune_length(input logic [2:0] n);
-    tune_length = (n == 3'd0) ? 11'd1024 : 11'd512;
+    case (n)
+      3'd0:    tune_length = 11'd1024;
+      3'd1:    tune_length = 11'd512;
+      default: tune_length = 11'd256;
+    endcase
+  endfunction
+
+  // The square wave and the detector schedule run for the last two periods
+  // of PRESET and through TUNE. Idle before that, the analog sees only the
+  // preset, and every cell has been reset once before TUNE reads it.
+  function automatic logic running(input state_t      state,
+                                   input logic [2:0]  n,
+                                   input logic [10:0] count);
+    running = (state == TUNE)
+            | ((state == PRESET) & (count >= PRESET_CYCLES - (period(n) << 1)));
   endfunction
 
   // Detector schedule at one half clock cycle, as {rst_va, rst_vb, rst_pa,
@@ -143,10 +161,10 @@ module tune_seq (
     end else
       case (state)
         PRESET:
-          if (count == period(band_run) - 11'd1)
+          if (count == PRESET_CYCLES - 11'd1)
             state_next = TUNE;
         TUNE:
-          if (count == period(band_run) + tune_length(band_run) - 11'd1) begin
+          if (count == PRESET_CYCLES + tune_length(band_run) - 11'd1) begin
             state_next = HOLD;
             count_next = 11'd0;
           end
@@ -178,14 +196,16 @@ module tune_seq (
       state     <= state_next;
       count     <= count_next;
       band_run  <= band_next;
-      sq        <= (state_next != HOLD) & ~count_next[4'd4 - {1'b0, band_next}];
+      sq        <= running(state_next, band_next, count_next)
+                 & ~count_next[4'd4 - {1'b0, band_next}];
       tune_mode <= (state_next != HOLD);
       preset    <= (state_next == PRESET);
       track     <= (state_next == TUNE);
       busy      <= (state_next != HOLD);
       band_err  <= (band_sync > 3'd4);
-      early     <= schedule(state_next, band_next, count_next[5:0], 1'b0)
-                 | schedule(state_next, band_next, count_next[5:0], 1'b1);
+      early     <= {6{running(state_next, band_next, count_next)}}
+                 & (schedule(state_next, band_next, count_next[5:0], 1'b0)
+                  | schedule(state_next, band_next, count_next[5:0], 1'b1));
     end
 
   // --------------------------------------------------------------------------
@@ -199,8 +219,10 @@ module tune_seq (
   // AND cannot glitch.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) late <= 6'b0;
-    else          late <= schedule(state, band_run, count[5:0], 1'b1)
-                        | schedule(state_next, band_next, count_next[5:0], 1'b0);
+    else          late <= ({6{running(state, band_run, count)}}
+                          & schedule(state, band_run, count[5:0], 1'b1))
+                        | ({6{running(state_next, band_next, count_next)}}
+                          & schedule(state_next, band_next, count_next[5:0], 1'b0));
 
   assign {rst_va, rst_vb, rst_pa, rst_pb, sel_v, sel_p} = early & late;
 

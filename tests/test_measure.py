@@ -187,3 +187,16 @@ def test_average_of_ramp_and_window():
     assert measure.average(time, value, 0.5e-6, 1e-6) == pytest.approx(0.75, rel=1e-6)
     with pytest.raises(measure.MeasureError):
         measure.average(time, value, 0.5e-6, 2e-6)
+
+
+def test_fundamental_over_dc_of_square_wave_sum():
+    frequency = 1e6
+    time = np.linspace(0, 3e-6, 30001)
+    value = 0.2 + 0.18 * np.sin(2 * np.pi * frequency * time) + 0.01 * np.sin(6 * np.pi * frequency * time)
+    assert measure.fundamental_over_dc(time, value, frequency, 1e-6) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_fundamental_over_dc_needs_a_mean():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.fundamental_over_dc(time, np.sin(2 * np.pi * 1e6 * time), 1e6, 0.5e-6)
