@@ -40,7 +40,7 @@ build/waveforms/.done: model/waveform.py
 # ----------------------------------------------------------------------------
 tune: setup build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at band=4 --at cap_scale=1.0 --out build/tune
-	$(PYTHON) benches/plot_vctrl.py build/tune doc/vctrl_tt_band4.png
+	$(PYTHON) benches/plot_vctrl.py build/tune doc/vctrl_tt_band4.png --until 12e-6
 
 # ----------------------------------------------------------------------------
 # Tests

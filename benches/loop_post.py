@@ -22,7 +22,7 @@ def schedule(band):
     """Times that the deck derives from the band, in seconds."""
     ratio = 2 ** (5 - band)
     tclk = 1 / CLOCK_HZ
-    freeze = 300e-9 + (8 + 64 + max(256, 32 * ratio)) * tclk
+    freeze = 300e-9 + (8 + 64 + (512 if band == 2 else max(256, 32 * ratio))) * tclk
     return {"period": ratio * tclk, "hd3": freeze + 1e-6, "target": CLOCK_HZ / ratio}
 
 

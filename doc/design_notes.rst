@@ -25,15 +25,30 @@ Each note gives the failure, its cause and the fix.
    was +1.1% at band 4 and -2.5% at band 0, because their gm per uA changes
    with the band current. They now run in weak inversion on a band-scaled
    feed, which gives +1.7% (band 0) and +0.9% (band 4) at tt.
-4. **Phase error that changes with the band (open).** The Cgd of all 16 input
-   units gives about 1 degree of lag in every band, while the source-node
-   capacitance against the pair gm gives a lead that grows with the band
-   frequency. Neutralising dummies cured band 0 but added 0.5 pF a node and
-   left band 4 leading, so they were removed. Band 4 ripple stays near 1.4 dB.
+4. **Lead that grew with the band.** The capacitance on the pair's source
+   nodes (tail drains and source junctions) shunts the degeneration device,
+   so each unit's gm has a zero below its pole and leads in proportion to
+   frequency, which gave 1.4 dB of ripple at band 4. Neutralising dummies
+   cured band 0 but added 0.5 pF a node. The pair was lengthened from 0.5 to
+   0.85 um, so its gate-source lag cancels the lead, and the node capacitors
+   were recomputed from the new cell capacitance. Band 4 ripple at lock fell
+   to 0.66 to 0.72 dB at the three corners.
 5. **Cell parasitics swamping the node capacitors.** Dummies, 80 fF lead
    capacitors and 20 um input units put 1.76 pF of cell capacitance on node 1,
    whose whole budget is 2.09 pF. Inputs of 10 um a unit, no dummies and 50 fF
    lead capacitors brought it to 0.72 pF, and the MIM capacitors take the rest.
+6. **Cells that expanded under the tuning wave.** The degeneration device ran
+   at about 0.2 V of overdrive, where its triode current rises faster than
+   linear with its drain-source voltage, so the cell's gm grew with signal
+   (k of -0.7 to -1.3 per V^2) and the loop locked a gm larger than the
+   normal-mode one. The tails were cut by 14% so that the pair compresses
+   against it, and the degeneration device was narrowed to run at a higher
+   overdrive (k of -0.22 at tt, band 4).
+7. **Cell phase error that does not predict the ladder.** The gm bench's net
+   phase error counts the pair's gate-drain feedthrough as lag, but in the
+   ladder that capacitance is reciprocal and cancels between the forward and
+   reverse cells of each gyrator. The design was judged on the ladder's ripple
+   at lock instead, and the bench's figure is left as it is defined.
 
 2 Detectors and tuning chain
 ============================
@@ -83,6 +98,15 @@ Each note gives the failure, its cause and the fix.
     different voltages, which gave a gm mismatch and about 1 mV of offset.
     Each pair's well is now tied to its own tail.
 
+11. **Tracking loop margin at microampere charging.** With the hold
+    capacitor as the only integrator, the loop's crossover moves with the
+    charger's current, and at 1 to 2 uA it passed the amplifier's output pole
+    (1 to 10 degrees of margin). The amplifier now senses the charger side of
+    a series resistor (3 kOhm in the peak cell, 2.5 kOhm in the valley cell),
+    whose zero gives at least 47 degrees from 30 nA to 2 uA at the three
+    corners. The resistor costs its drop at the extreme, about 1.5% of cutoff
+    at band 4 in the tuning-chain bench.
+
 3 Sequencer and switches
 ========================
 
@@ -120,3 +144,11 @@ Each note gives the failure, its cause and the fix.
    each node's common mode against vcm, and counts the time until that
    difference stays within 20 mV of its final value. The CMFB's static offset
    is judged by the gm bench.
+
+5 Simulation time
+=================
+
+The whole sign-off run of this revision (`signoff run signoff/filter.toml`)
+took 13 minutes 53 seconds on 8 cores, 97 CPU-minutes in all. Its slowest
+bench run is the closed loop at tt, band 0, which took about 6.5 minutes for
+30,638 timepoints. A closed-loop run at band 4 takes about 17,000 timepoints.

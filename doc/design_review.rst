@@ -131,3 +131,50 @@ following table with the same columns.
      - A request is a synchronized rising edge of tune, at least two clock
        cycles wide.
      - Project row tune_held_high (seq bench).
+
+3 Changes to the plan since the review
+=======================================
+
+The first cut departs from revision 2 of the plan in the points below. They
+came from simulation, and no independent review of them has been made yet,
+so that review stands in signoff/pending. The following table gives each
+change, its reason and the row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - Preset lasts 64 clock cycles (at least one period) from a buffered
+       vpreset, not one period.
+     - One period at band 4 (57 ns) cannot move 40 pF through the T-switch,
+       and the loop then started near 0 V and froze 68% low at band 0.
+     - settle, tuned_cutoff_typ.
+   * - The tuning phase is 32 periods and at least 256 clock cycles (512 at
+       band 2), not 512 cycles or 32 periods.
+     - Simulation time. The loop settles within 185 clock cycles of power-up
+       at bands 2 and 4, and band 2 keeps 64 periods because it settles
+       slowest at ss_cold.
+     - settle, loop_stability, loop_stability_typ, timepoints.
+   * - The square wave and detector schedule idle until the last two periods
+       of the preset.
+     - Simulation time; every cell is still reset once before it is read.
+     - tune_held_high, mux_reset_gap, tuned_cutoff.
+   * - The valley term reaches integrator pair B through two more native
+       followers, so both pairs sit near 0.6 V.
+     - The integrator's 2 pF input gates shared charge with each detector's
+       0.5 pF hold at every mux change, and both terms now see the same
+       follower gain (0.80), which the plan's 0.3% follower budget had not.
+     - chain_sign, cutoff_mismatch, tuned_cutoff.
+   * - Detector cells use a moderate-gain amplifier, a standard-threshold
+       charger idling in subthreshold, and a series resistor to the hold
+       capacitor, with no separate bleed source.
+     - The plan's high-gain amplifier with a dominant pole made two
+       integrators in the tracking loop, which rang at band 4.
+     - detector_phase_margin, detector_droop, cutoff_mismatch.
+   * - The shared bias reaches the cells as the gate line vbn (10 uA in an
+       nfet_01v8 W = 4, L = 2), not as a current port named ibias.
+     - One line serves every block, and each block mirrors what it needs.
+     - Every transistor bench.

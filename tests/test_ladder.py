@@ -34,7 +34,7 @@ def test_prototype_response():
 
 
 def test_swapped_terminations_fail():
-    # the load made equal to twice the source instead of half: the plan's first fault
+    # terminations swapped, the load twice the source instead of half (finding DR1)
     swapped = ladder.CELLS_IN.copy()
     swapped[0, 1], swapped[3, 4] = -2, -1
     result = ladder.figures(ladder.scaled_capacitors(ladder.prototype()), swapped)
