@@ -16,7 +16,8 @@
 .param tclk      = {1/35.328e6}
 .param ratio     = {pow(2, 5 - band)}
 .param trst      = 300n
-.param tfreeze   = {trst + (8 + 64 + (band == 2 ? 512 : max(256, 32*ratio)))*tclk}
+.param tunelen   = {band == 0 ? 768 : (band <= 2 ? 512 : 256)}
+.param tfreeze   = {trst + (8 + 64 + tunelen)*tclk}
 .param ncycles   = {floor((tfreeze - trst)/tclk) + 12}
 .param thd3      = {tfreeze + 1u}
 .param tend      = {thd3 + 3u + 10m}

@@ -16,13 +16,14 @@ from benches import measure  # noqa: E402
 CLOCK_HZ = 35.328e6
 HD3_HZ = 1e6
 STABILITY_PERIODS = 16
+TUNE_CYCLES = {0: 768, 1: 512, 2: 512, 3: 256, 4: 256}
 
 
 def schedule(band):
     """Times that the deck derives from the band, in seconds."""
     ratio = 2 ** (5 - band)
     tclk = 1 / CLOCK_HZ
-    freeze = 300e-9 + (8 + 64 + (512 if band == 2 else max(256, 32 * ratio))) * tclk
+    freeze = 300e-9 + (8 + 64 + TUNE_CYCLES[band]) * tclk
     return {"period": ratio * tclk, "hd3": freeze + 1e-6, "target": CLOCK_HZ / ratio}
 
 

@@ -14,7 +14,7 @@
 .param tclk     = {1/fclk}
 .param band_run = {min(band, 4)}
 .param period   = {pow(2, 5 - band_run)}
-.param tunelen  = {band_run == 2 ? 512 : max(256, 32*period)}
+.param tunelen  = {band_run == 0 ? 768 : (band_run <= 2 ? 512 : 256)}
 .param t_release = {5*tclk + 0.3*tclk}
 .param t_request = {t_release + (64 + tunelen + 30)*tclk}
 .param t_drop    = {t_request + (64 + tunelen + 40)*tclk}
@@ -173,7 +173,7 @@ if per gt 4
   let tunelen = 512
 end
 if per gt 16
-  let tunelen = 32*per
+  let tunelen = 768
 end
 let tclk = 1/35.328e6
 let t_end = time[length(time) - 1]

@@ -127,9 +127,10 @@ Each note gives the failure, its cause and the fix.
    15 minutes for 20 us. Four changes brought a band-4 run to about 19,000
    timepoints: KLU for the transient (1.4 times faster, with the sparse solver
    put back for .noise), `.option xtrtol=7` with the occasional late edge of
-   note 1 accepted, a tuning phase of 256 clock cycles or 32 periods in place
-   of 512 cycles or 32 periods, and a square wave and detector schedule that
-   idle until the last two periods of the preset.
+   note 1 accepted, a shorter tuning phase (768, 512, 512, 256 and 256 clock
+   cycles in bands 0 to 4, in place of 512 cycles or 32 periods), and a
+   square wave and detector schedule that idle until the last two periods of
+   the preset.
 4. **Operating point with the supplies at zero.** The supplies ramp from 0 V
    in the transient, and their PWL value at time zero also set the .op of the
    normal-mode analyses, so the first .ac saw an unpowered filter. The supply

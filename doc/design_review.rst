@@ -152,12 +152,14 @@ change, its reason and the row that covers it.
      - One period at band 4 (57 ns) cannot move 40 pF through the T-switch,
        and the loop then started near 0 V and froze 68% low at band 0.
      - settle, tuned_cutoff_typ.
-   * - The tuning phase is 32 periods and at least 256 clock cycles (512 at
-       band 2), not 512 cycles or 32 periods.
-     - Simulation time. The loop settles within 185 clock cycles of power-up
-       at bands 2 and 4, and band 2 keeps 64 periods because it settles
-       slowest at ss_cold.
-     - settle, loop_stability, loop_stability_typ, timepoints.
+   * - The tuning phase lasts 768, 512, 512, 256 and 256 clock cycles in
+       bands 0 to 4 (24, 32, 64, 128 and 256 periods), not 512 cycles or 32
+       periods.
+     - Simulation time, with every closed-loop run under 25,000 timepoints.
+       The loop settles within 185 clock cycles of power-up at bands 2 and 4,
+       band 2 keeps 64 periods because it settles slowest at ss_cold, and at
+       band 0 the last 16 of 24 periods still hold V_ctrl within 0.5%.
+     - settle, loop_stability, loop_stability_typ, timepoints_typ.
    * - The square wave and detector schedule idle until the last two periods
        of the preset.
      - Simulation time; every cell is still reset once before it is read.

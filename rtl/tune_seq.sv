@@ -36,11 +36,11 @@ module tune_seq (
   // buffered vpreset can slew the 40 pF hold capacitor
   localparam logic [10:0] PRESET_CYCLES = 11'd64;
 
-  // TUNE is 32 periods and at least 256 clock cycles. Band 2 gets 64 periods
-  // because its loop settles slowest at ss_cold.
+  // TUNE in clock cycles: 24 periods at band 0, 32 at band 1, 64 at band 2,
+  // where the loop settles slowest at ss_cold, and 256 cycles above
   function automatic logic [10:0] tune_length(input logic [2:0] n);
     case (n)
-      3'd0:    tune_length = 11'd1024;
+      3'd0:    tune_length = 11'd768;
       3'd1:    tune_length = 11'd512;
       3'd2:    tune_length = 11'd512;
       default: tune_length = 11'd256;
