@@ -149,7 +149,7 @@ Each note gives the failure, its cause and the fix.
 5 Simulation time
 =================
 
-The whole sign-off run of this revision (`signoff run signoff/filter.toml`)
-took 13 minutes 53 seconds on 8 cores, 97 CPU-minutes in all. Its slowest
-bench run is the closed loop at tt, band 0, which took about 6.5 minutes for
-30,638 timepoints. A closed-loop run at band 4 takes about 17,000 timepoints.
+In CI, in a fresh clone on 8 cores, `.ci/run` took about 17 minutes, of which
+the sign-off run's spec check took 808 seconds. Its slowest bench run is the
+closed loop at tt, band 0, which took about 4.5 minutes for 23,763
+timepoints. A closed-loop run at band 4 takes about 17,000 timepoints.

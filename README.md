@@ -38,7 +38,7 @@ The following table gives the locked rows. Each figure comes from the bench name
 
 | Row | Figure | Limit | Status | Run |
 |---|---|---|---|---|
-| Tuned cutoff error, typical, bands 0 to 4 | -4.48 to +0.26 % | +-5 % | met | loop, tt |
+| Tuned cutoff error, typical, bands 0 to 4 | -4.27 to +0.26 % | +-5 % | met | loop, tt |
 | Tuned cutoff error, bands 2 and 4, capacitors 0.8 to 1.2 | -7.76 to +7.65 % | +-5 % | 4 of 18 runs outside | loop, every corner |
 | Cutoff error from detector and integrator mismatch, \|mean\| + 3 sigma | 3.69 % (band 2), 4.70 % (band 4) | 3 % | not met | offset, ss_cold, 30 samples |
 | Passband ripple, next stage 0.1 to 0.3 pF a leg | 0.40 to 0.66 dB | 0.8 dB | met | loop, every corner |
@@ -47,7 +47,7 @@ The following table gives the locked rows. Each figure comes from the bench name
 | Output noise, 1 kHz to cutoff, band 4 (estimate) | 295 uV | 250 uV (stretch) | not met | loop, tt |
 | Settling to 1 % of V_ctrl, bands 2 and 4 | 50 to 180 cycles | 200 cycles | met | loop, every corner |
 | Drift in 10 ms after freeze, 85 C | 0.18 to 0.29 % | 1 % | met | loop, ff_hot |
-| V_ctrl ripple, last 16 tuning periods | 0.017 to 0.16 % | 0.5 % | met | loop, every corner |
+| V_ctrl ripple, last 16 tuning periods | 0.017 to 0.31 % | 0.5 % | met | loop, every corner |
 | CMFB phase margin, bands 0 and 4 | 54.7 to 91.9 deg | 45 deg | met | gm, every corner |
 | Differential output conductance, bands 0 and 4 | 0.013 to 1.77 uS | above 0 | met | gm, every corner |
 | Detector tracking-loop phase margin, 30 nA to 2 uA | 47.8 to 56.6 deg | 45 deg | met | detector, every corner |
@@ -60,7 +60,7 @@ The project's own rows, from the same run, are given in the following table.
 | Row | Figure | Bound | Status | Run |
 |---|---|---|---|---|
 | Operating-point V_ctrl against the held V_ctrl | 0.0003 to 0.0016 mV | 0.1 mV | met | loop, every corner |
-| Timepoints of one closed-loop run | 12,919 to 30,638 | 25,000 | not met at band 0 | loop, every corner |
+| Timepoints of one closed-loop run | 12,919 to 23,763 | 25,000 | met | loop, every corner |
 | Least mux-to-reset gap, band 4 | 14.06 to 14.20 ns | 13 ns | met | loop, every corner |
 | Cell compression k | -0.62 to +0.96 per V^2 | 0.5 per V^2 | not met | gm, every corner |
 | Cell net phase error at fc | +0.47 to +1.49 deg | +-0.3 deg | not met | gm, every corner |
@@ -87,7 +87,7 @@ that run):
 make tune
 ```
 
-The tests (unit tests, then the whole sign-off run, about 30 minutes on 8
+The tests (unit tests, then the whole sign-off run, about 17 minutes on 8
 cores):
 
 ```
