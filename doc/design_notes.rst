@@ -153,3 +153,9 @@ In CI, in a fresh clone on 8 cores, `.ci/run` took about 17 minutes, of which
 the sign-off run's spec check took 808 seconds. Its slowest bench run is the
 closed loop at tt, band 0, which took about 4.5 minutes for 23,763
 timepoints. A closed-loop run at band 4 takes about 17,000 timepoints.
+
+The time step was checked once outside CI at tt, band 4: the loop bench's
+tuning phase, run to 10 us with TMAX of 20 us and again with TMAX of 1 ns,
+froze V_ctrl at 1124.1 mV and 1123.5 mV (16,332 and 22,021 timepoints). The
+0.6 mV difference is worth about 0.2% of cutoff at 380% per volt. The 10 ms
+hold was not part of this comparison.

@@ -28,6 +28,11 @@ junction areas and estimated wire loads. Nothing is drawn yet.
                                     └─────────────────┘
 ```
 
+bias_gen, not drawn above, turns the 10 uA ibias pin into the shared bias line
+vbn, vcm, the square wave's levels, the buffered vpreset and the integrator's
+band-scaled current. band_dec decodes band[2:0] into the segment enables in
+kit gates, so an operating point sees the right band.
+
 ## 2 Results
 
 No block is drawn yet, so every figure is from the schematic. A row that is
