@@ -66,6 +66,10 @@ Rinn     acn      inn  100
 Vgrid    grid     0  PULSE(0 1 {thd3} 10n 10n 0 20n 150)
 Rgrid    grid     0  1k
 
+* The sine's start reaches the measure script as a node voltage in seconds.
+Vhd3     hd3_start  0  {thd3}
+Rhd3     hd3_start  0  1meg
+
 *----------------------------------------------------------------
 * Load and held-node tie
 *----------------------------------------------------------------
@@ -96,6 +100,7 @@ option numdgt=9
 run
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
+wrdata schedule.txt v(hd3_start)
 wrdata tran.txt v(vdd) v(xdut.vctrl) v(busy) v(outp) v(outn) i(Vdd) i(Vdd_dig) v(xdut.sel_p) v(xdut.rst_pa) v(xdut.rst_pb) v(xdut.sel_v) v(xdut.rst_va) v(xdut.rst_vb)
 let vend = v(xdut.vctrl)[length(time) - 1]
 echo "vctrl_v = $&vend"

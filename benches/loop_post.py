@@ -16,15 +16,13 @@ from benches import measure  # noqa: E402
 CLOCK_HZ = 35.328e6
 HD3_HZ = 1e6
 STABILITY_PERIODS = 16
-TUNE_CYCLES = {0: 768, 1: 512, 2: 512, 3: 256, 4: 256}
 
 
-def schedule(band):
-    """Times that the deck derives from the band, in seconds."""
+def schedule(folder, band):
+    """Tuning period and target of the band, and the sine's start that the deck wrote."""
     ratio = 2 ** (5 - band)
-    tclk = 1 / CLOCK_HZ
-    freeze = 300e-9 + (8 + 64 + TUNE_CYCLES[band]) * tclk
-    return {"period": ratio * tclk, "hd3": freeze + 1e-6, "target": CLOCK_HZ / ratio}
+    written = measure.read_wrdata(folder / "schedule.txt", ["v(hd3_start)"])
+    return {"period": ratio / CLOCK_HZ, "hd3": float(written["v(hd3_start)"][0]), "target": CLOCK_HZ / ratio}
 
 
 def response(folder, name):
@@ -33,7 +31,7 @@ def response(folder, name):
 
 
 def figures(folder, band, vdd, vdd_dig):
-    times = schedule(band)
+    times = schedule(folder, band)
     found = {}
 
     # tuning and hold
