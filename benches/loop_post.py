@@ -51,7 +51,7 @@ def figures(folder, band, vdd, vdd_dig):
                                                                                final, 0.01, powered), CLOCK_HZ)
     found["vctrl_ripple_pct"] = measure.window_ripple_pct(time, vctrl, freeze, STABILITY_PERIODS * times["period"])
 
-    # supply power while tuning, from the first read to the freeze
+    # supply power over the last 16 tuning periods
     start, end = freeze - STABILITY_PERIODS * times["period"], freeze
     found["power_mw"] = 1e3 * (vdd * -measure.average(time, tran["i(vdd)"], start, end)
                                + vdd_dig * -measure.average(time, tran["i(vdd_dig)"], start, end))

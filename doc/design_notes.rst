@@ -6,6 +6,11 @@
 frisk-gyrator design notes
 =========================
 
+The figures in sections 1 to 4 come from development runs of the benches
+named beside them (`signoff sim` at tt unless a corner is named), on the cells
+as they stood at the time, and CI does not repeat them. Section 5 gives the CI
+run's own figures.
+
 1 Transconductor and ladder
 ===========================
 

@@ -137,7 +137,9 @@ following table with the same columns.
 
 The first cut departs from revision 2 of the plan in the points below. They
 came from simulation, and no independent review of them has been made yet,
-so that review stands in signoff/pending. The following table gives each
+so that review stands in signoff/pending. Settling figures are from the
+sign-off run of this revision, and the failures that prompted each change
+are from development runs of the loop, detector and tuning-chain benches. The following table gives each
 change, its reason and the row that covers it.
 
 .. list-table::
@@ -156,7 +158,7 @@ change, its reason and the row that covers it.
        bands 0 to 4 (24, 32, 64, 128 and 256 periods), not 512 cycles or 32
        periods.
      - Simulation time, with every closed-loop run under 25,000 timepoints.
-       The loop settles within 185 clock cycles of power-up at bands 2 and 4,
+       The loop settles within 180 clock cycles of power-up at bands 2 and 4,
        band 2 keeps 64 periods because it settles slowest at ss_cold, and at
        band 0 the last 16 of 24 periods still hold V_ctrl within 0.5%.
      - settle, loop_stability, loop_stability_typ, timepoints_typ.

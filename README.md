@@ -99,7 +99,7 @@ cores):
 make test
 ```
 
-The committed plot shows V_ctrl during power-up at tt, band 4: the preset
+The committed plot, from a run of `make tune`, shows V_ctrl during power-up at tt, band 4: the preset
 brings it to about 1.1 V in 1.5 us, the loop settles at 1.124 V by 84 clock
 cycles after the supply reaches 90%, and busy falls at 9.5 us, where the
 tuned cutoff is 17.709 MHz (+0.26%).
