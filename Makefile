@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/filter.toml
 CORES    ?= $(shell nproc)
 
-.PHONY: all setup build tables waveforms tune test unit signoff pending clean
+.PHONY: all setup build tables waveforms layout extracted tune test unit signoff crossings montecarlo pending clean
 
 all: build
 
@@ -22,7 +22,7 @@ setup:
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: rtl tables waveforms
+build: rtl tables waveforms layout
 
 tables: build/sizing/gmid_tt.csv
 
@@ -34,6 +34,24 @@ waveforms: build/waveforms/.done
 build/waveforms/.done: model/waveform.py
 	$(PYTHON) model/waveform.py --all --out build/waveforms
 	touch $@
+
+layout: build/gds/gm_cell.gds
+
+build/gds/gm_cell.gds: layout/gm_cell.py
+	$(PYTHON) layout/gm_cell.py
+
+# The extraction with each device's fingers as one instance, for the ladder
+# positions: a closed-loop run at tt, band 4 took 13 minutes in place of 20,
+# and moved the cutoff by 0.04% and the ripple by 0.01 dB.
+extracted: build/extracted/gm_cell_merged.spice
+
+build/extracted/gm_cell_merged.spice: build/gds/gm_cell.gds cells/gm_cell.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/gm_cell.toml gm_cell
+	$(PYTHON) layout/merge_fingers.py build/extracted/gm_cell.spice $@
+
+# The committed picture of the layout, made by the same script.
+doc/gm_cell_layout.png: layout/gm_cell.py
+	$(PYTHON) layout/gm_cell.py --png $@
 
 # ----------------------------------------------------------------------------
 # Main run: closed-loop tuning at typical, band 4
@@ -52,6 +70,25 @@ unit:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $(CORES)
+	$(SIGNOFF) run signoff/gm_cell.toml -j $(CORES)
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/design_notes.rst
+# ----------------------------------------------------------------------------
+# Each block's shortest bench, and the loop at bands 2 and 4, at the crossings
+# of the specified ranges.
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high
+
+crossings: build
+	$(SIGNOFF) sim benches/sweeps/crossings.toml gm detector startup ladder tuning vhold \
+	    --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/blocks
+	$(SIGNOFF) sim benches/sweeps/crossings.toml loop --corner $(CROSSINGS) \
+	    --at band=2,4 --at cap_scale=1.0 -j $(CORES) --out build/crossings/loop
+
+# The closed loop at ss_cold, band 4, with 30 fixed-seed mismatch samples.
+montecarlo: build
+	$(SIGNOFF) sim benches/sweeps/montecarlo.toml loop --corner ss_cold \
+	    --at band=4 --at cap_scale=1.0 -j $(CORES) --out build/montecarlo
 
 pending:
 	@echo "---- signoff/pending ----"

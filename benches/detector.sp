@@ -22,9 +22,11 @@ Rsv    srcv  inv  1k
 Csp    inp   0    200f
 Csv    inv   0    200f
 
-* reset once before the step, low at the operating point
+* reset once before the step, low at the operating point, to vcm, which
+* lies below the peak cell's input and above the valley cell's
 Vrst   rst   0  PULSE(0 {vdd} 10n 0.2n 0.2n 30n 20u)
 Vrstb  rstb  0  PULSE({vdd} 0 10n 0.2n 0.2n 30n 20u)
+Vlvl   lvl   0  {vdd/2}
 
 * tracking current drawn through the rectifier at the operating point
 Ipk    hold_p  0       0
@@ -33,8 +35,8 @@ Ivl    vdd     hold_v  0
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-Xpk  inp  hold_p  rst  rstb  vbn  vdd  0  peak_cell
-Xvl  inv  hold_v  rst  rstb  vbn  vdd  0  valley_cell
+Xpk  inp  hold_p  rst  rstb  lvl  vbn  vdd  0  peak_cell
+Xvl  inv  hold_v  rst  rstb  lvl  vbn  vdd  0  valley_cell
 
 *----------------------------------------------------------------
 * Measure

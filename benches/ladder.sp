@@ -4,9 +4,9 @@
 
 .param band = 4
 .param cap_scale = 1.0
-.param vctrl = 1.07
+.param wscale = 1.0
 .param fwave = {1.104e6 * pow(2, band)}
-.param wamp  = 0.2
+.param wamp  = {0.2 * wscale}
 
 *----------------------------------------------------------------
 * Include
@@ -18,8 +18,9 @@
 *----------------------------------------------------------------
 Vdd    vdd    0      {vdd}
 Iref   vdd    ibias  10u
-Vctrl  vctrl  0      {vctrl}
+Vctrl  vctrl  0      1.0
 Vfc    fcv    0      {1.104 * pow(2, band)}
+Vws    wsv    0      {wscale}
 
 * band decode
 Ven0   en0    0      {vdd}
@@ -58,33 +59,21 @@ Cnextn outn   0      0.2p
 *----------------------------------------------------------------
 .control
 set num_threads=1
-save outp outn vdd vdd#branch fcv vctrl vpreset
+save outp outn vdd vdd#branch fcv wsv vctrl vpreset
 
-* response at the given vctrl
 op
 let fc0 = v(fcv)
 let vs = v(vdd)
 set fc0 = $&fc0
 set vsup = $&vs
-let power = -vs * i(vdd) * 1e3
-echo "power_mw = $&power"
+let half_v = 0.1 * v(wsv)
+set half = $&half_v
 let vpre = v(vpreset)
 set vpre = $&vpre
-ac dec 40 1e3 1e9
-let h = db((v(outp) - v(outn)))
-let hdc = h[0]
-let hrel = h - hdc + 3.0103
-meas ac fc3 when hrel = 0 fall = 1
-let fc_mhz = fc3 / 1e6
-echo "dc_gain_db = $&hdc"
-echo "fc_mhz = $&fc_mhz"
-let fmax = 0.9 * fc3
-meas ac hmax max h from = 1e3 to = $&fmax
-meas ac hmin min h from = 1e3 to = $&fmax
-let ripple = hmax - hmin
-echo "ripple_db = $&ripple"
 
-* lock vctrl, by bisection on the gain at f0 against dc
+* lock vctrl, by bisection on the small-signal gain at f0 against dc
+* The transients below then show only what the tuning wave's amplitude
+* adds to the small-signal lock.
 let f0_v = 1e6 * $fc0
 set f0 = $&f0_v
 let hi_v = $vsup - 0.35
@@ -107,6 +96,12 @@ set vlock = $&vlock
 echo "vctrl_lock = $vlock"
 let preset_mv = 1000 * ($vpre - $vlock)
 echo "preset_error_mv = $&preset_mv"
+
+* power at lock
+alter vctrl dc = $vlock
+op
+let power = -v(vdd) * i(vdd) * 1e3
+echo "power_mw = $&power"
 
 * sensitivity of the cutoff at lock
 let vl = $vlock - 0.01
@@ -134,6 +129,7 @@ let h = db(v(outp) - v(outn))
 let hdc = h[0]
 let hrel = h - hdc + 3.0103
 meas ac fclock when hrel = 0 fall = 1
+echo "dc_gain_db = $&hdc"
 let fmax = 0.9 * fclock
 meas ac hmaxl max h from = 1e3 to = $&fmax
 meas ac hminl min h from = 1e3 to = $&fmax
@@ -165,7 +161,7 @@ set wr_vecnames
 wrdata wave_full.txt vd
 
 * half amplitude, for the swing check of the internal states
-alterparam wamp = 0.1
+alterparam wamp = $half
 reset
 alter vctrl dc = $vlock
 tran $tmax $tstop 0 $tmax

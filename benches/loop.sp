@@ -97,6 +97,8 @@ set wr_vecnames
 option numdgt=9
 
 * power-up, tuning, freeze, HD3, hold
+save v(hd3_start) v(vdd) v(xdut.vctrl) v(busy) v(outp) v(outn) vdd#branch vdd_dig#branch
+save v(xdut.sel_p) v(xdut.rst_pa) v(xdut.rst_pb) v(xdut.sel_v) v(xdut.rst_va) v(xdut.rst_vb)
 run
 let timepoints = length(time)
 echo "timepoints = $&timepoints"

@@ -16,6 +16,7 @@ from benches import measure  # noqa: E402
 CLOCK_HZ = 35.328e6
 HD3_HZ = 1e6
 STABILITY_PERIODS = 16
+MODE_PERIODS = 8
 
 
 def schedule(folder, band):
@@ -82,6 +83,12 @@ def figures(folder, band, vdd, vdd_dig):
 
     freq_freeze, gain_freeze = response(folder, "ac_freeze.txt")
     found["drift_pct"] = abs(fc / measure.cutoff(freq_freeze, gain_freeze) - 1) * 100
+
+    # tuning mode against normal mode, both at the V_ctrl of the freeze
+    tuning_ratio = measure.fundamental_over_dc(time, differential, times["target"],
+                                               freeze - MODE_PERIODS * times["period"], MODE_PERIODS)
+    found["tuning_ratio"] = tuning_ratio
+    found["tuning_mode_error_pct"] = measure.mode_error_pct(tuning_ratio, freq_freeze, gain_freeze, times["target"])
 
     noise = measure.read_wrdata(folder / "noise.txt", ["onoise_spectrum"])
     found["noise_uv"] = 1e6 * measure.integrated_noise(noise["frequency"], noise["onoise_spectrum"], 1e3, fc)

@@ -96,6 +96,46 @@ def ripple(freq, magnitude, fc, edge=0.9, start=1e3):
     return float(level[inside].max() - level[inside].min())
 
 
+def magnitude_at(freq, magnitude, frequency):
+    """Gain interpolated at one frequency, on a log-log scale."""
+    freq, level = _series(freq, gain_db(magnitude))
+    if not freq[0] <= frequency <= freq[-1]:
+        raise MeasureError(f"{frequency:g} Hz is outside the data ({freq[0]:g} to {freq[-1]:g} Hz)")
+    return float(10 ** (np.interp(math.log10(frequency), np.log10(freq), level) / 20))
+
+
+def log_slope(freq, magnitude, frequency):
+    """Slope d ln|H| / d ln f at one frequency, from the two points around it."""
+    freq, level = _series(freq, gain_db(magnitude), least=3)
+    index = int(np.searchsorted(freq, frequency))
+    if index < 1 or index >= freq.size:
+        raise MeasureError(f"{frequency:g} Hz is outside the data ({freq[0]:g} to {freq[-1]:g} Hz)")
+    low, high = max(index - 1, 0), min(index + 1, freq.size - 1)
+    span = math.log(freq[high] / freq[low])
+    if span <= 0:
+        raise MeasureError("repeated frequencies around the point")
+    return float((level[high] - level[low]) / 20 * math.log(10) / span)
+
+
+def mode_error_pct(ratio_tuning, freq, magnitude, frequency):
+    """Cutoff error that the difference between tuning and normal mode makes.
+
+    ratio_tuning is the output's fundamental over its DC under the tuning
+    wave. The normal-mode response predicts 4/pi |H(f0)|/H(0) for the same
+    square wave. The loop forces the tuning-mode ratio, so a ratio that reads
+    high pulls the normal-mode cutoff low by the excess over the response's
+    own slope at f0 (the cutoff scales f, so d ln|H| / d ln fc = -slope).
+    """
+    if not ratio_tuning > 0:
+        raise MeasureError("the tuning-mode ratio must be positive")
+    dc = magnitude_at(freq, magnitude, float(np.asarray(freq)[0]))
+    expected = 4 / math.pi * magnitude_at(freq, magnitude, frequency) / dc
+    slope = log_slope(freq, magnitude, frequency)
+    if slope >= 0:
+        raise MeasureError("the response does not fall at the tuning frequency")
+    return float(100 * math.log(ratio_tuning / expected) / slope)
+
+
 def integrated_noise(freq, density, f_low, f_high):
     """Rms of an output noise density (V/sqrt(Hz)) from f_low to f_high."""
     freq, density = _series(freq, density)

@@ -1,56 +1,105 @@
 *================================================================
-* offset.sp    tuning-chain mismatch error, lock and 1.01
+* offset.sp    tuning-chain error of one mismatch sample
 *================================================================
 
 *----------------------------------------------------------------
 * Include
 *----------------------------------------------------------------
 .include ../netlist/tuning.spice
-.include ../build/waveforms/tuning.pwl
+.include ../build/waveforms/node3.pwl
 
 *----------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------
-* six periods at f_c/f0 = 1, then six at 1.01, of the tuning stimulus; on the
-* ideal ladder e moves from -0.005 to -6.215 mV, the sensitivity for 1 % of
-* cutoff. The chain needs four periods to forget its start.
 .param tper      = {1/(1.104e6*2**band)}
 .param edge      = 0.2n
+.param cap_scale = 1.0
 
 *----------------------------------------------------------------
 * Drive
 *----------------------------------------------------------------
 .include tuning_drive.spice
 
-*----------------------------------------------------------------
-* Measure
-*----------------------------------------------------------------
-.tran {tper/128} {12*tper} 0 {tper/128}
-
 * the period reaches the control block as a node voltage
 Vtper  tper_node  0  {tper}
 
+*----------------------------------------------------------------
+* Measure
+*----------------------------------------------------------------
+* One transient with V_ctrl at the small-signal lock for ten periods and
+* 30 mV below it for four. Each segment gives the output node's own error
+* e = valley - peak/19 and the integrator's mean current over its last two
+* periods, and the chain's offset is the e at which that current is zero.
+* No third run near e = 0 is made, because the chain was found linear in e
+* to 0.02 mV over 8 mV (tuning bench, tt, band 4). 6.223 mV of e is 1 % of
+* cutoff on the ideal ladder.
 .control
 set num_threads=1
-save vint#branch tper_node
-run
+save outp outn vint#branch tper_node vdd
 
-* mean integrator current over the last two periods of each segment
-let tp = v(tper_node)[0]
-let t4 = 4*tp
-let t6 = 6*tp
+op
+let tp = v(tper_node)
+let fpole = 1/(tp*1.105*1.682)
+let hi_v = v(vdd) - 0.3
+let t8 = 8*tp
 let t10 = 10*tp
+let t10e = 10*tp + tp/64
 let t12 = 12*tp
-meas tran iout_lock avg vint#branch from=$&t4 to=$&t6
-meas tran iout_high avg vint#branch from=$&t10 to=$&t12
+let t14 = 14*tp
+let tstep = tp/256
+set fpole = $&fpole
+set t8 = $&t8
+set t10 = $&t10
+set t10e = $&t10e
+set t12 = $&t12
+set t14 = $&t14
+set tstep = $&tstep
+set lo = 0.6
+set hi = $&hi_v
 
-let gm_us = (iout_lock-iout_high)/6.210e-3*1e6
+* small-signal lock: the node's pole at the ideal ladder's gm/C, where the
+* two node-3 cells into the load cell lag by 45 degrees
+repeat 8
+  let mid = ($lo + $hi) / 2
+  set midv = $&mid
+  alter vctrl dc = $midv
+  ac lin 1 $fpole $fpole
+  let phase = 180/pi*ph(v(outp) - v(outn))
+  if phase < -45
+    set lo = $midv
+  else
+    set hi = $midv
+  end
+end
+let v1 = ($lo + $hi) / 2
+let v2 = v1 - 0.03
+set v1 = $&v1
+set v2 = $&v2
+
+set wave = "0 $v1 $t10 $v1 $t10e $v2 $t14 $v2"
+alter @vctrl[pwl] = [ $wave ]
+alter @vint[pwl] = [ $wave ]
+tran $tstep $t14 0 $tstep
+let vd = v(outp) - v(outn)
+meas tran dmax1 max vd from=$t8 to=$t10
+meas tran dmin1 min vd from=$t8 to=$t10
+meas tran iout1 avg vint#branch from=$t8 to=$t10
+meas tran dmax2 max vd from=$t12 to=$t14
+meas tran dmin2 min vd from=$t12 to=$t14
+meas tran iout2 avg vint#branch from=$t12 to=$t14
+let e1 = dmin1 - dmax1/19
+let e2 = dmin2 - dmax2/19
+let gm_us = (iout2 - iout1)/(e2 - e1)*1e6
+let e1_mv = e1*1e3
+let e2_mv = e2*1e3
+echo "e1_mv = $&e1_mv"
+echo "e2_mv = $&e2_mv"
 echo "gm_us = $&gm_us"
 
 * a chain that integrates the wrong way has no lock point to refer to
 if gm_us > 0
-  let e_offset_mv = iout_lock/(iout_lock-iout_high)*6.210
-  let cutoff_error_pct = e_offset_mv/6.210
+  let e_offset_mv = (iout1 + iout2)/2/gm_us*1e9 - (e1_mv + e2_mv)/2
+  let cutoff_error_pct = e_offset_mv/6.223
   echo "sign_ok = 1"
   echo "e_offset_mv = $&e_offset_mv"
   echo "cutoff_error_pct = $&cutoff_error_pct"

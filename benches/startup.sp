@@ -53,8 +53,9 @@ set num_threads=1
 save vdd vcm xlad.n1p xlad.n1n xlad.s2p xlad.s2n xlad.n3p xlad.n3n outp outn
 
 * A node counts as started once its common mode, taken against vcm, stays
-* within 20 mV of its final value. vcm follows vdd/2 while the supply still
-* ramps, and the CMFB's static offset is the gm bench's to judge.
+* within 20 mV of its final value, and its differential within 5 mV, so a
+* negative-resistance load that latches fails. vcm follows vdd/2 while the
+* supply still ramps, and the CMFB's static offset is the gm bench's to judge.
 
 * fast ramp, 100 ns
 tran 10n 10u 0 20n uic
@@ -71,7 +72,15 @@ let d3 = cm3 - v(vcm)
 let out3 = abs(d3 - d3[length(time) - 1]) gt 0.02
 let d4 = cm4 - v(vcm)
 let out4 = abs(d4 - d4[length(time) - 1]) gt 0.02
-let outside = out1 + out2 + out3 + out4 gt 0
+let x1 = v(xlad.n1p) - v(xlad.n1n)
+let x2 = v(xlad.s2p) - v(xlad.s2n)
+let x3 = v(xlad.n3p) - v(xlad.n3n)
+let x4 = v(outp) - v(outn)
+let dif1 = abs(x1 - x1[length(time) - 1]) gt 0.005
+let dif2 = abs(x2 - x2[length(time) - 1]) gt 0.005
+let dif3 = abs(x3 - x3[length(time) - 1]) gt 0.005
+let dif4 = abs(x4 - x4[length(time) - 1]) gt 0.005
+let outside = out1 + out2 + out3 + out4 + dif1 + dif2 + dif3 + dif4 gt 0
 let tlast = vecmax(time * outside)
 let settle = (tlast - t90) * 1e6
 if settle lt 0
@@ -96,7 +105,15 @@ let d3 = cm3 - v(vcm)
 let out3 = abs(d3 - d3[length(time) - 1]) gt 0.02
 let d4 = cm4 - v(vcm)
 let out4 = abs(d4 - d4[length(time) - 1]) gt 0.02
-let outside = out1 + out2 + out3 + out4 gt 0
+let x1 = v(xlad.n1p) - v(xlad.n1n)
+let x2 = v(xlad.s2p) - v(xlad.s2n)
+let x3 = v(xlad.n3p) - v(xlad.n3n)
+let x4 = v(outp) - v(outn)
+let dif1 = abs(x1 - x1[length(time) - 1]) gt 0.005
+let dif2 = abs(x2 - x2[length(time) - 1]) gt 0.005
+let dif3 = abs(x3 - x3[length(time) - 1]) gt 0.005
+let dif4 = abs(x4 - x4[length(time) - 1]) gt 0.005
+let outside = out1 + out2 + out3 + out4 + dif1 + dif2 + dif3 + dif4 gt 0
 let tlast = vecmax(time * outside)
 let settle = (tlast - t90) * 1e6
 if settle lt 0

@@ -28,7 +28,7 @@ XS4    ibint    seg_enb4  leg4    vdd  sky130_fd_pr__pfet_01v8     W=1      L=0.
 XF     vdd      vcm       srep    vss  sky130_fd_pr__nfet_01v8_lvt W=10     L=0.5   nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ one input unit at its own density
 XT     srep     vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ follower and diode current
 XC     vdio     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=2     nf=1  as=4.64    ad=4.64    ps=32.6    pd=32.6    $ 16 uA into the tracking diode
-XD     vdio     vdio      srep    vss  sky130_fd_pr__nfet_01v8_lvt W=4.3    L=2     nf=1  as=1.25    ad=1.25    ps=9.18    pd=9.18    $ degeneration copy at its lock overdrive
+XD     vdio     vdio      srep    vss  sky130_fd_pr__nfet_01v8_lvt W=4.3    L=3.5   nf=1  as=1.25    ad=1.25    ps=9.18    pd=9.18    $ degeneration copy at its lock overdrive
 
 * preset buffer, unity gain
 * The hold capacitor sets the dominant pole, so the follower needs no compensation.

@@ -151,7 +151,84 @@ Each note gives the failure, its cause and the fix.
    difference stays within 20 mV of its final value. The CMFB's static offset
    is judged by the gm bench.
 
-5 Simulation time
+5 Error budget of the tuned cutoff
+==================================
+
+The two worst tuned_cutoff cases of the first cut were split into three
+terms, each from its own short run of the first cut's circuits (`signoff sim`
+of the loop, ladder and offset benches at the corner named). The ladder's
+large-signal term is the ladder bench's fundamental-to-DC ratio under the
+tuning wave, at the V_ctrl where its small-signal response puts f0 at -3 dB,
+against the 0.9003 of a linear ladder, referred to cutoff at 4.95% of |H(f0)|
+for each 1% of cutoff. The chain's term is the offset bench without mismatch
+(ideal waveform through 1 kOhm and 0.2 pF). The rest is what the loop run
+leaves, which holds the detector kick and the other differences between
+tuning and normal mode. The loop's own tuning-mode error is given beside it.
+The budget is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - Term, % of cutoff
+     - ss_cold, band 4, capacitors 1.2
+     - ff_hot, band 2, capacitors 0.8
+   * - Tuned cutoff error (loop)
+     - +7.65
+     - -7.76
+   * - Ladder, large signal (ratio 0.764 and 1.215)
+     - +3.31
+     - -6.05
+   * - Tuning chain at lock (offset bench)
+     - +2.10
+     - +0.97
+   * - Rest: reset kick and mode differences
+     - +2.24
+     - -2.68
+   * - Loop's tuning-mode error, for comparison
+     - +7.00
+     - -7.49
+
+The ladder's large-signal term is the largest in both cases and changes sign
+between them, so the cell's curvature (DR12) was mended first. At half the
+tuning-wave amplitude the ratio was 0.891 and 1.069, so the curvature alone
+does not explain the ff_hot case, where the ladder overshoots to a valley of
+-23 mV.
+
+6 Settling at the slow, hot crossing
+====================================
+
+At ss, 1.62 V and 85 C the loop needs 324 to 333 clock cycles at band 2
+against the 200 allowed. The preset leaves V_ctrl 164 mV (13.6%) under its
+lock there, because vpreset follows the process but hardly the temperature
+(preset error at band 2 in the ladder bench: -152 mV at ss, 85 C, -78 mV at
+ss_cold, -9 mV at tt, +19 mV at ff_hot, +58 mV at ff, 0 C), and the loop then
+closes the gap with a time constant of about 97 clock cycles (12 periods).
+Three attempts were recorded, each a loop run at ss, 1.62 V, 85 C, band 2,
+on the first cut's detectors and cell:
+
+1. The square wave and the detector schedule run through the whole preset
+   (DR16). Settling took 324 cycles. This change was kept.
+2. The integrator's reference from a constant-gm loop (a current near
+   1/(mu R^2), T^1.1 at a fixed resistance). Settling took 326 cycles, with
+   the same V_ctrl waveform, because the kit's slow corner pairs the slow
+   devices with high resistance, so the reference gave 10.7 uA at ss, 85 C
+   (the same as before), 7.9 uA at ss_cold and 16.8 uA at ff_hot. It was
+   removed. Feeding the preset's tracking diode from the same reference put
+   vpreset 430 mV high at tt and was removed too.
+3. Twice the integrator current in bands 0 to 2. Settling took 202 cycles
+   at ss, 85 C, band 2, but the loop rang at ff, 1.98 V, 0 C, band 2 (V_ctrl
+   ripple 1.52% against 0.5%, settling 556 cycles). It was removed.
+
+The loop gain differs by about four times between these two crossings: the
+cutoff's slope against V_ctrl falls with mobility, the weak-inversion
+integrator's gm falls as 1/T, and the tuning wave's amplitude follows the
+supply (DR19). A current that rises with temperature and does not follow the
+resistor corner, or a loop filter zero that keeps the margin at four times
+the gain, is needed, so settle_slow_hot stays in signoff/pending with its best
+figure from the design as built.
+
+7 Simulation time
 =================
 
 In CI, in a fresh clone on 8 cores, `.ci/run` took about 17 minutes, of which

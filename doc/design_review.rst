@@ -136,8 +136,8 @@ following table with the same columns.
 =======================================
 
 The first cut departs from revision 2 of the plan in the points below. They
-came from simulation, and no independent review of them has been made yet,
-so that review stands in signoff/pending. Settling figures are from the
+came from simulation. Their independent review is section 4, findings DR15
+to DR18 and DR20. Settling figures are from the
 sign-off run of this revision, and the failures that prompted each change
 are from development runs of the loop, detector and tuning-chain benches. The following table gives each
 change, its reason and the row that covers it.
@@ -163,7 +163,8 @@ change, its reason and the row that covers it.
        band 0 the last 16 of 24 periods still hold V_ctrl within 0.5%.
      - settle, loop_stability, loop_stability_typ, timepoints_typ.
    * - The square wave and detector schedule idle until the last two periods
-       of the preset.
+       of the preset. Replaced after DR16: both now run through the whole
+       preset.
      - Simulation time; every cell is still reset once before it is read.
      - tune_held_high, mux_reset_gap, tuned_cutoff.
    * - The valley term reaches integrator pair B through two more native
@@ -182,3 +183,106 @@ change, its reason and the row that covers it.
        nfet_01v8 W = 4, L = 2), not as a current port named ibias.
      - One line serves every block, and each block mirrors what it needs.
      - Every transistor bench.
+
+4 Review of the first cut
+=========================
+
+The first cut was read as netlists and as waveforms of its own sign-off run,
+and its changes to the plan were checked by a reviewer who had only the
+specification, the plan and the list of changes. The findings are given in
+the following table. A row still unmet names its entry in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - Each detector reset connects a 0.5 pF hold that still holds the last
+       extreme to the 2.1 pF output node, so outn steps by -19 or +23 mV and
+       the loop locks a kicked waveform (tuned_cutoff_typ -4.27% at band 0,
+       +0.26% at band 4).
+     - Serious
+     - @DR10_FIX@
+     - Project rows tuning_mode_error and tuning_mode_error_typ (the loop's
+       fundamental over DC against 4/pi |H(f0)|/H(0) of the same run's .ac,
+       within +-2% of cutoff); tuned_cutoff_typ.
+   * - DR11
+     - The chain benches drove the detectors from an ideal waveform through
+       1 kOhm and 0.2 pF, so they left out the kick and the node's recovery.
+     - Moderate
+     - @DR11_FIX@
+     - cutoff_mismatch; the tuning bench's systematic error at lock at bands
+       2 and 4.
+   * - DR12
+     - k from -0.62 to +0.96 per V^2 across corners, negative-resistance
+       pairs in weak inversion, output common mode moving 20 mV with the
+       signal: tuned_cutoff +7.65% at ss_cold, band 4, capacitors 1.2 and
+       -7.76% at ff_hot, band 2, capacitors 0.8, hd3 -39.8 dBc at ff_hot.
+     - Serious
+     - @DR12_FIX@
+     - gm_compression (min -0.5 added) at 0.8 and 1.2 times the nominal gm,
+       ladder_swing at ss_cold and ff_hot, tuned_cutoff, hd3.
+   * - DR13
+     - CMFB current scales with the band: common mode 33 mV low at tt, band
+       0, 166 mV off at ff_hot, band 0, start-up 6.9 us there.
+     - Serious
+     - @DR13_FIX@
+     - Project row gm_cm_offset (+-20 mV, bands 0 and 4, every corner);
+       startup.
+   * - DR14
+     - The start-up criterion judged the common mode only, so a latched
+       negative-resistance load would pass.
+     - Moderate
+     - The start-up bench also holds every ladder node's differential within
+       5 mV of its final value.
+     - startup.
+   * - DR15
+     - At ss, 1.62 V, 85 C, band 2 the loop settled in 333 cycles against
+       200.
+     - Serious
+     - Three attempts recorded in the design notes (section 6); none met the
+       row without breaking stability at ff, 1.98 V, 0 C.
+     - Project rows settle_slow_hot and loop_stability_fast_cold, bands 2
+       and 4; settle_slow_hot stands in signoff/pending.
+   * - DR16
+     - Each tuning phase started on the ladder's own start-up, because the
+       square wave began two periods before TUNE.
+     - Moderate
+     - The square wave and the detector schedule run through the whole
+       preset.
+     - settle; tune_held_high and mux_reset_gap.
+   * - DR17
+     - An offset between the valley-term followers enters e whole.
+     - Moderate
+     - @DR17_FIX@
+     - cutoff_mismatch, whose bench includes the followers.
+   * - DR18
+     - The series resistor's lag (3 kOhm with 0.5 pF) cost about 1.5% of
+       cutoff at band 4 and little at band 2.
+     - Serious
+     - @DR18_FIX@
+     - The tuning bench's systematic error at bands 2 and 4;
+       detector_phase_margin.
+   * - DR19
+     - The tuning wave's levels are vcm +- vdd/18, so its amplitude follows
+       the supply and, with DR12, moves the cutoff.
+     - Moderate
+     - @DR19_FIX@
+     - ladder_swing with the wave at +-10% amplitude.
+   * - DR20
+     - sizing/size_cells.py disagreed with the netlist, and the plan's table
+       gave the tuning lengths in periods.
+     - Minor
+     - @DR20_FIX@
+     - tests/test_sizing.py.
+   * - DR21
+     - The loop bench saved every node (about 1.2 GB a run), and CI took 38
+       minutes.
+     - Moderate
+     - Every deck saves only what its measures read.
+     - CI's time, recorded in the design notes.

@@ -2,13 +2,14 @@
 # ================================================================
 # waveform.py    ideal ladder response to the tuning square wave
 # ================================================================
-"""Ideal ladder output under the tuning square wave, as a bench stimulus.
+"""Ideal ladder states under the tuning square wave, as bench stimuli.
 
 The ladder is the doubly terminated 0.5 dB Chebyshev of the filter in
 units where Gm = 1, with capacitors in units of Gm/omega_p and
 f_c = 1.105 f_p. The square wave steps from 0 to +200 mV differential at
-f0, rising at t = 0. The output is the periodic steady state for each
-requested ratio f_c/f0.
+f0, rising at t = 0. Each state is the periodic steady state for each
+requested ratio f_c/f0. The chain benches drive the output node's own
+cells from node 3, so they take node 3's waveform.
 """
 
 import argparse
@@ -48,11 +49,16 @@ def state_matrices():
     return a, b
 
 
-def periodic_output(ratio, points=256):
-    """Differential output over one period, steady state, sampled at k T / points.
+STATES = {"n1": 0, "s2": 1, "n3": 2, "out": 3}
 
-    Returns (phase, out) with phase in units of the period T = 1/f0.
+
+def periodic_state(ratio, points=256, state="out"):
+    """One differential state over one period, steady state, sampled at k T / points.
+
+    Returns (phase, values) with phase in units of the period T = 1/f0.
     """
+    if state not in STATES:
+        raise ValueError(f"state must be one of {', '.join(STATES)}, got {state!r}")
     if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and ratio > 0):
         raise ValueError(f"ratio f_c/f0 must be a positive number, got {ratio!r}")
     if points < 8 or points % 2:
@@ -72,13 +78,19 @@ def periodic_output(ratio, points=256):
     gamma_half = sum(np.linalg.matrix_power(phi, k) for k in range(half)) @ gamma
     x0 = np.linalg.solve(identity - phi_half @ phi_half, phi_half @ gamma_half * STEP_V)
 
-    out = np.empty(points + 1)
+    index = STATES[state]
+    values = np.empty(points + 1)
     x = x0
     for k in range(points + 1):
-        out[k] = x[3]
+        values[k] = x[index]
         drive = STEP_V if k < half else 0.0
         x = phi @ x + gamma * drive
-    return np.arange(points + 1) / points, out
+    return np.arange(points + 1) / points, values
+
+
+def periodic_output(ratio, points=256):
+    """Differential output over one period, steady state."""
+    return periodic_state(ratio, points, "out")
 
 
 def peak_valley(ratio, points=2048):
@@ -90,11 +102,11 @@ def peak_valley(ratio, points=2048):
 # ----------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------
-def segments_waveform(ratios, periods, points):
+def segments_waveform(ratios, periods, points, state="out"):
     """Concatenated steady-state periods, `periods` of each ratio in turn."""
     times, values = [], []
     for index, ratio in enumerate(ratios):
-        phase, out = periodic_output(ratio, points)
+        phase, out = periodic_state(ratio, points, state)
         for period in range(periods):
             start = index * periods + period
             # the first sample of each period repeats the last of the one before
@@ -119,17 +131,24 @@ def pwl_text(times, values, band, sign):
     return "\n".join(lines)
 
 
-def write_stimulus(path, ratios, periods, points, band=None):
-    times, values = segments_waveform(ratios, periods, points)
+SOURCE_NAMES = {"out": ("vwave", "wave_"), "n3": ("vn3", "n3")}
+
+
+def write_stimulus(path, ratios, periods, points, band=None, state="out"):
+    if state not in SOURCE_NAMES:
+        raise ValueError(f"no stimulus is written for state {state!r}")
+    times, values = segments_waveform(ratios, periods, points, state)
     header = [
-        "* tuning-wave ladder output, ratios f_c/f0 " + " ".join(f"{r:g}" for r in ratios)
+        f"* tuning-wave ladder state {state}, ratios f_c/f0 " + " ".join(f"{r:g}" for r in ratios)
         + f", {periods} periods each, {points} points a period",
     ]
     if band is None:
         header.append("* times in units of the tuning period, .param tper must be set by the deck")
+    source, node = SOURCE_NAMES[state]
     body = []
-    for name, node, sign in (("vwave_p", "wave_p", 1), ("vwave_n", "wave_n", -1)):
-        body.append(f"{name} {node} vcm PWL(")
+    # each leg also carries half of a differential ac drive for the .ac runs
+    for name, net, sign in ((f"{source}_p", f"{node}p", 1), (f"{source}_n", f"{node}n", -1)):
+        body.append(f"{name} {net} vcm AC {0.5 * sign:g} PWL(")
         body.append(pwl_text(times, values, band, sign))
         body.append("+ )")
     path = pathlib.Path(path)
@@ -141,9 +160,9 @@ def write_stimulus(path, ratios, periods, points, band=None):
 # ----------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------
+# name: (ratios, periods of each, points a period, state)
 BENCH_STIMULI = {
-    "tuning.pwl": ((1.0, 1.01, 0.99), 6, 128),
-    "offset.pwl": ((1.0, 1.01), 4, 128),
+    "node3.pwl": ((1.0,), 16, 128, "n3"),
 }
 
 
@@ -160,6 +179,8 @@ def main(argv=None):
                         help="f_c/f0 of each segment, in order")
     parser.add_argument("--periods", type=int, default=6, help="periods of each segment")
     parser.add_argument("--points", type=int, default=128, help="samples a period")
+    parser.add_argument("--state", choices=sorted(SOURCE_NAMES), default="out",
+                        help="ladder state to write")
     parser.add_argument("--band", type=int, choices=range(5),
                         help="write times in seconds for this band, else in units of tper")
     parser.add_argument("--output", default="build/waveforms/tuning.pwl")
@@ -171,11 +192,11 @@ def main(argv=None):
         parser.error("periods must be at least 1")
 
     if args.all:
-        for name, (ratios, periods, points) in BENCH_STIMULI.items():
-            write_stimulus(pathlib.Path(args.out) / name, ratios, periods, points)
+        for name, (ratios, periods, points, state) in BENCH_STIMULI.items():
+            write_stimulus(pathlib.Path(args.out) / name, ratios, periods, points, state=state)
         return 0
 
-    write_stimulus(args.output, args.ratio, args.periods, args.points, args.band)
+    write_stimulus(args.output, args.ratio, args.periods, args.points, args.band, args.state)
     for ratio in args.ratio:
         peak, valley = peak_valley(ratio)
         print(f"ratio {ratio:g}: peak {peak * 1e3:.3f} mV, valley {valley * 1e3:.3f} mV, "

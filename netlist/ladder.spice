@@ -26,10 +26,10 @@ XD2   n3p  n3n  outp outn vctrl vcm seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_
 XD3   outn outp outp outn vctrl vcm seg_en0 seg_en1 seg_en2 seg_en3 seg_en4 seg_enb0 seg_enb1 seg_enb2 seg_enb3 seg_enb4 vbn vdd vss gm_cell
 
 * node capacitors, scaled by cap_scale
-XK1   n1p   n1n   sky130_fd_pr__cap_mim_m3_1  W={24.40*sqrt(cap_scale)}  L={24.40*sqrt(cap_scale)}    $ 1.682 units, 1.206 pF after 880 fF of cells
-XK2   s2p   s2n   sky130_fd_pr__cap_mim_m3_1  W={32.32*sqrt(cap_scale)}  L={32.32*sqrt(cap_scale)}    $ 2.378 units, 2.109 pF after 843 fF of cells
-XK3   n3p   n3n   sky130_fd_pr__cap_mim_m3_1  W={32.50*sqrt(cap_scale)}  L={32.50*sqrt(cap_scale)}    $ 2.378 units, 2.132 pF after 820 fF of cells
-XK4   outp  outn  sky130_fd_pr__cap_mim_m3_1  W={25.69*sqrt(cap_scale)}  L={25.69*sqrt(cap_scale)}    $ 1.682 units, 1.335 pF after 630 fF of cells
+XK1   n1p   n1n   sky130_fd_pr__cap_mim_m3_1  W={14.67*sqrt(cap_scale)}  L={14.67*sqrt(cap_scale)}    $ 1.682 units, 0.439 pF after 1646 fF of cells
+XK2   s2p   s2n   sky130_fd_pr__cap_mim_m3_1  W={22.87*sqrt(cap_scale)}  L={22.87*sqrt(cap_scale)}    $ 2.378 units, 1.060 pF after 1892 fF of cells
+XK3   n3p   n3n   sky130_fd_pr__cap_mim_m3_1  W={24.67*sqrt(cap_scale)}  L={24.67*sqrt(cap_scale)}    $ 2.378 units, 1.232 pF after 1720 fF of cells
+XK4   outp  outn  sky130_fd_pr__cap_mim_m3_1  W={18.81*sqrt(cap_scale)}  L={18.81*sqrt(cap_scale)}    $ 1.682 units, 0.719 pF after 1246 fF of cells
 
 * estimated wire load
 Cwn1p   n1p   vss  15f

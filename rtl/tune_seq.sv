@@ -47,14 +47,11 @@ module tune_seq (
     endcase
   endfunction
 
-  // The square wave and the detector schedule run for the last two periods
-  // of PRESET and through TUNE. Idle before that, the analog sees only the
-  // preset, and every cell has been reset once before TUNE reads it.
-  function automatic logic running(input state_t      state,
-                                   input logic [2:0]  n,
-                                   input logic [10:0] count);
-    running = (state == TUNE)
-            | ((state == PRESET) & (count >= PRESET_CYCLES - (period(n) << 1)));
+  // The square wave and the detector schedule run through PRESET as well as
+  // TUNE, so the ladder and every detector cell have settled on the tuning
+  // wave before the first read that reaches the hold capacitor.
+  function automatic logic running(input state_t state);
+    running = (state == TUNE) | (state == PRESET);
   endfunction
 
   // Detector schedule at one half clock cycle, as {rst_va, rst_vb, rst_pa,
@@ -198,14 +195,14 @@ module tune_seq (
       state     <= state_next;
       count     <= count_next;
       band_run  <= band_next;
-      sq        <= running(state_next, band_next, count_next)
+      sq        <= running(state_next)
                  & ~count_next[4'd4 - {1'b0, band_next}];
       tune_mode <= (state_next != HOLD);
       preset    <= (state_next == PRESET);
       track     <= (state_next == TUNE);
       busy      <= (state_next != HOLD);
       band_err  <= (band_sync > 3'd4);
-      early     <= {6{running(state_next, band_next, count_next)}}
+      early     <= {6{running(state_next)}}
                  & (schedule(state_next, band_next, count_next[5:0], 1'b0)
                   | schedule(state_next, band_next, count_next[5:0], 1'b1));
     end
@@ -221,9 +218,9 @@ module tune_seq (
   // AND cannot glitch.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) late <= 6'b0;
-    else          late <= ({6{running(state, band_run, count)}}
+    else          late <= ({6{running(state)}}
                           & schedule(state, band_run, count[5:0], 1'b1))
-                        | ({6{running(state_next, band_next, count_next)}}
+                        | ({6{running(state_next)}}
                           & schedule(state_next, band_next, count_next[5:0], 1'b0));
 
   assign {rst_va, rst_vb, rst_pa, rst_pb, sel_v, sel_p} = early & late;

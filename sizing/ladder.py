@@ -191,12 +191,39 @@ def farads(capacitors, gm=GM_BAND4, band=4):
     return [c * gm / omega_p for c in capacitors]
 
 
+def mim_sides(cells_farads, gm=GM_BAND4, wire_farads=15e-15, detector_farads=40e-15):
+    """Side of each square MIM node capacitor, in um, after the cells' own capacitance.
+
+    cells_farads holds the cells' differential capacitance on each state, measured
+    with every segment on. The wire loads and detector inputs are single-ended, one
+    on each leg, so each pair is worth half of one across the legs.
+    """
+    sides = []
+    for name, total, cells in zip(STATES, farads(scaled_capacitors(prototype()), gm), cells_farads):
+        rest = total - cells - wire_farads / 2
+        if name == "output":
+            rest -= detector_farads / 2 + NEXT_STAGE_FARADS / 2
+        if rest <= 0:
+            raise ValueError(f"{name}: the cells alone carry {cells * 1e15:.0f} fF of {total * 1e15:.0f} fF")
+        sides.append(math.sqrt(rest / MIM_FARADS_PER_UM2) - MIM_EDGE_UM)
+    return sides
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gm", type=float, default=GM_BAND4, help="cell gm at band 4, siemens")
+    parser.add_argument("--cells-ff", help="cells' capacitance on the four states, fF, comma separated")
     args = parser.parse_args(argv)
     if not 1e-6 < args.gm < 1e-2:
         parser.error(f"gm {args.gm} S is outside 1 uS .. 10 mS")
+    cells = None
+    if args.cells_ff:
+        try:
+            cells = [float(x) * 1e-15 for x in args.cells_ff.split(",")]
+        except ValueError:
+            parser.error(f"unreadable --cells-ff {args.cells_ff!r}")
+        if len(cells) != len(STATES):
+            parser.error(f"--cells-ff needs {len(STATES)} values")
 
     g = prototype()
     caps = scaled_capacitors(g)
@@ -212,6 +239,8 @@ def main(argv=None):
     print(f"lag at fc, deg     = {result['lag_deg']:.1f}")
     pf = farads(caps, args.gm)
     print(f"capacitors pF      = {', '.join(f'{x * 1e12:.3f}' for x in pf)} (total {sum(pf) * 1e12:.2f})")
+    if cells:
+        print(f"mim sides um       = {', '.join(f'{x:.2f}' for x in mim_sides(cells, args.gm))}")
     return 0
 
 

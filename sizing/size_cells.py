@@ -26,8 +26,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # cell, instance, device, length, drain current (A), gm/ID (1/V), reason
 CHOICES = [
-    ("gm_cell", "XI4P", "nfet_01v8_lvt", 0.5, 32e-6, 22.0, "pair near weak inversion, gm several times the cell Gm"),
-    ("gm_cell", "XT4P", "nfet_01v8", 2.0, 32e-6, 19.0, "tail at low density for headroom"),
+    ("gm_cell", "XI4P", "nfet_01v8_lvt", 1.2, 40e-6, 20.0, "pair near weak inversion, gm several times the cell Gm"),
+    ("gm_cell", "XT4P", "nfet_01v8", 2.0, 40e-6, 19.0, "tail at low density for headroom"),
+    ("gm_cell", "XCT0", "nfet_01v8", 2.0, 2e-6, 19.0, "cmfb tail, the same in every band"),
     ("integrator", "XMA1", "pfet_01v8_lvt", 2.0, 8e-6, 15.0, "near weak inversion, Gm scales with the band bias"),
     ("sfollow", "XM1", "nfet_03v3_nvt", 0.9, 100e-6, 16.0, "follower, low overdrive"),
     ("peak_cell", "XM1", "nfet_01v8_lvt", 0.5, 20e-6, 16.0, "fast amplifier pair"),
@@ -35,12 +36,65 @@ CHOICES = [
 ]
 
 
-def netlist_width(cell, instance):
-    text = (ROOT / "cells" / f"{cell}.spice").read_text()
-    match = re.search(rf"(?m)^{instance}\s.*?\bW=([0-9.]+)", text)
+REFERENCE_AMPS = 10e-6  # ibias, into bias_gen's diode XN
+
+
+def _instance(text, instance, where):
+    match = re.search(rf"(?m)^{instance}\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s.*?\bW=([0-9.]+)\s+L=([0-9.]+)", text)
     if not match:
-        raise ValueError(f"cells/{cell}.spice has no instance {instance} with a width")
-    return float(match[1])
+        raise ValueError(f"{where} has no instance {instance} with W and L")
+    drain, gate, source, width, length = match.groups()
+    return {"drain": drain, "gate": gate, "source": source, "W": float(width), "L": float(length)}
+
+
+def netlist_device(cell, instance, root=ROOT):
+    """Nodes, width and length of an instance in cells/CELL.spice."""
+    path = Path(root) / "cells" / f"{cell}.spice"
+    return _instance(path.read_text(), instance, path)
+
+
+def netlist_width(cell, instance, root=ROOT):
+    return netlist_device(cell, instance, root)["W"]
+
+
+def gm_cell_current(instance, root=ROOT):
+    """Band-4 drain current of a gm_cell device, from the netlist's mirror ratios.
+
+    ibias enters bias_gen's diode XN, the cell copies it through XB1 and the unity
+    PMOS mirror into its diode XB4, and every tail on vbt (or on a segment's
+    switched copy of it) scales that by its width. Devices of one length only.
+    An input device carries the current of the tail on its source.
+    """
+    root = Path(root)
+    reference = _instance((root / "cells" / "bias_gen.spice").read_text(), "XN", "bias_gen")
+    cell = (root / "cells" / "gm_cell.spice").read_text()
+    copy, diode = _instance(cell, "XB1", "gm_cell"), _instance(cell, "XB4", "gm_cell")
+    line = REFERENCE_AMPS * (copy["W"] / copy["L"]) / (reference["W"] / reference["L"])
+    device = _instance(cell, instance, "gm_cell")
+    if device["gate"] not in ("vbt",) and not device["gate"].startswith("tg"):
+        tails = [name for name in re.findall(r"(?m)^(XT\d+[PN])\s", cell)
+                 if _instance(cell, name, "gm_cell")["drain"] == device["source"]]
+        if len(tails) != 1:
+            raise ValueError(f"gm_cell {instance}: no single tail on its source {device['source']}")
+        device = _instance(cell, tails[0], "gm_cell")
+    if device["L"] != diode["L"]:
+        raise ValueError(f"gm_cell {instance}: length {device['L']} differs from the diode's {diode['L']}")
+    return line * device["W"] / diode["W"]
+
+
+def mismatches(root=ROOT):
+    """gm_cell choices whose length or current differ from the netlist, one line each."""
+    found = []
+    for cell, instance, _, length, current, _, _ in CHOICES:
+        if cell != "gm_cell":
+            continue
+        device = netlist_device(cell, instance, root)
+        if abs(device["L"] - length) > 1e-9:
+            found.append(f"{instance}: L = {length} here, {device['L']} in the netlist")
+        actual = gm_cell_current(instance, root)
+        if abs(actual / current - 1) > 0.02:
+            found.append(f"{instance}: {current * 1e6:.1f} uA here, {actual * 1e6:.1f} uA from the netlist")
+    return found
 
 
 def density_at(table, device, length, gm_over_id):

@@ -2,6 +2,7 @@
 # test_ladder.py    ladder prototype and the netlist built from it
 # =============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -72,3 +73,12 @@ def test_netlist_without_ladder_fails(tmp_path):
 def test_main_rejects_garbled_gm():
     with pytest.raises(SystemExit):
         ladder.main(["--gm", "nonsense"])
+
+
+def test_chain_bench_output_node_matches_the_ladder():
+    root = Path(__file__).resolve().parent.parent
+    pattern = re.compile(r"^XK4\s+outp\s+outn\s+sky130_fd_pr__cap_mim_m3_1\s+W=\{([\d.]+)\*", re.MULTILINE)
+    ladder = pattern.search((root / "netlist" / "ladder.spice").read_text())
+    drive = pattern.search((root / "benches" / "tuning_drive.spice").read_text())
+    assert ladder and drive
+    assert float(drive.group(1)) == float(ladder.group(1))

@@ -51,6 +51,48 @@ def test_ripple_sign_is_peak_to_peak():
     assert measure.ripple(freq, dip, fc=5e6) == pytest.approx(0.7, abs=0.01)
 
 
+def butterworth4(fc, freq):
+    return 1 / np.sqrt(1 + (freq / fc) ** 8)
+
+
+def test_magnitude_at_pole_of_first_order_section():
+    freq = np.logspace(3, 8, 501)
+    assert measure.magnitude_at(freq, 3.0 * first_order(2e6, freq), 2e6) == pytest.approx(3.0 / math.sqrt(2), rel=1e-4)
+
+
+def test_log_slope_of_fourth_order_butterworth():
+    freq = np.logspace(5, 8, 3001)
+    assert measure.log_slope(freq, butterworth4(1e6, freq), 1e6) == pytest.approx(-2.0, rel=1e-3)
+    assert measure.log_slope(freq, butterworth4(1e6, freq), 2e6) == pytest.approx(-4 * 256 / 257, rel=1e-3)
+
+
+def test_mode_error_of_a_waveform_that_reads_one_percent_high():
+    freq = np.logspace(3, 8, 5001)
+    high = 4 / math.pi * butterworth4(1.01e6, 1e6)
+    assert measure.mode_error_pct(high, freq, butterworth4(1e6, freq), 1e6) == pytest.approx(-1.0, abs=0.05)
+    low = 4 / math.pi * butterworth4(0.98e6, 1e6)
+    assert measure.mode_error_pct(low, freq, butterworth4(1e6, freq), 1e6) == pytest.approx(2.0, abs=0.15)
+
+
+def test_mode_error_is_zero_for_the_ideal_square_wave():
+    freq = np.logspace(3, 8, 5001)
+    ideal = 4 / math.pi * butterworth4(1e6, 1.3e6)
+    assert measure.mode_error_pct(ideal, freq, butterworth4(1e6, freq), 1.3e6) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("ratio, frequency", [(0.0, 1e6), (-0.9, 1e6), (0.9, 2e8), (0.9, 10.0)])
+def test_mode_error_fails_on_bad_input(ratio, frequency):
+    freq = np.logspace(3, 8, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.mode_error_pct(ratio, freq, butterworth4(1e6, freq), frequency)
+
+
+def test_mode_error_fails_on_a_rising_response():
+    freq = np.logspace(3, 8, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.mode_error_pct(0.9, freq, 1 / butterworth4(1e6, freq), 1e6)
+
+
 def test_integrated_white_noise():
     freq = np.logspace(3, 7, 400)
     density = np.full_like(freq, 10e-9)

@@ -53,3 +53,44 @@ def test_garbled_table_fails(tmp_path):
 def test_unknown_corner_is_refused():
     with pytest.raises(SystemExit):
         gmid.main(["nokit_corner"])
+
+
+# -----------------------------------------------------------------------------
+# Sizing table against the transconductor netlist
+# -----------------------------------------------------------------------------
+
+def copied_cells(tmp_path, instance=None, old=None, new=None):
+    """cells/ with gm_cell and bias_gen, one instance's text changed."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for name in ("gm_cell", "bias_gen"):
+        text = (size_cells.ROOT / "cells" / f"{name}.spice").read_text()
+        if name == "gm_cell" and instance:
+            lines = text.split("\n")
+            changed = [line.replace(old, new, 1) if line.startswith(instance + " ") else line for line in lines]
+            assert changed != lines
+            text = "\n".join(changed)
+        (folder / f"{name}.spice").write_text(text)
+    return tmp_path
+
+
+def test_gm_cell_choices_match_netlist():
+    assert size_cells.mismatches() == []
+
+
+def test_tail_current_from_mirror_ratios():
+    # 10 uA into a W = 4 diode, a W = 1 copy, unity PMOS mirror, W = 8 diode
+    assert size_cells.gm_cell_current("XT0P") == pytest.approx(10e-6 / 4 * 16 / 8)
+    assert size_cells.gm_cell_current("XI4P") == pytest.approx(size_cells.gm_cell_current("XT4P"))
+
+
+def test_changed_pair_length_is_caught(tmp_path):
+    root = copied_cells(tmp_path, "XI4P", "L=1.2", "L=0.85")
+    assert any("XI4P: L" in line for line in size_cells.mismatches(root))
+
+
+def test_changed_tail_current_is_caught(tmp_path):
+    root = copied_cells(tmp_path, "XT4P", "W=128", "W=110")
+    found = size_cells.mismatches(root)
+    assert any("XT4P" in line and "uA" in line for line in found)
+    assert any("XI4P" in line and "uA" in line for line in found)

@@ -46,7 +46,42 @@ def test_extreme_phases():
     assert phase[out.argmin()] == pytest.approx(0.43, abs=0.01)
 
 
+# node 3, which drives the output node's cells in the chain benches
+def test_node3_range_and_dc():
+    phase, n3 = waveform.periodic_state(1.0, 1024, "n3")
+    assert n3.min() == pytest.approx(-0.060, abs=0.002)
+    assert n3.max() == pytest.approx(0.193, abs=0.002)
+    # DC gain 2/3 on a 100 mV mean input
+    assert n3[:-1].mean() == pytest.approx(0.0667, abs=0.001)
+
+
+def test_output_follows_from_node3():
+    # the output node is two node-3 cells into one load cell on 1.682 units,
+    # so out' = (2 n3 - out) / 1.682 in units of omega_p
+    phase, n3 = waveform.periodic_state(1.0, 4096, "n3")
+    _, out = waveform.periodic_output(1.0, 4096)
+    dt = 2 * 3.141592653589793 / waveform.CUTOFF_OVER_POLE / 4096
+    slope = (out[2:] - out[:-2]) / (2 * dt)
+    model = (2 * n3[1:-1] - out[1:-1]) / waveform.CAPACITORS[3]
+    assert abs(slope - model).max() < 0.002 * abs(model).max()
+
+
+def test_bad_state_fails():
+    with pytest.raises(ValueError):
+        waveform.periodic_state(1.0, 64, "n4")
+    with pytest.raises(ValueError):
+        waveform.write_stimulus("unused.pwl", [1.0], 1, 16, state="s2")
+
+
 # stimulus file
+def test_node3_stimulus_names(tmp_path):
+    path = tmp_path / "n3.pwl"
+    waveform.write_stimulus(path, [1.0], 2, 16, state="n3")
+    text = path.read_text()
+    assert "vn3_p n3p vcm AC 0.5 PWL(" in text
+    assert "vn3_n n3n vcm AC -0.5 PWL(" in text
+
+
 def test_stimulus_legs_are_opposite(tmp_path):
     path = tmp_path / "wave.pwl"
     waveform.write_stimulus(path, [1.0, 1.01], 2, 16, band=4)
