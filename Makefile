@@ -68,9 +68,12 @@ test: setup build unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run, and either verdict fails the target.
 signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(CORES)
-	$(SIGNOFF) run signoff/gm_cell.toml -j $(CORES)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) -j $(CORES) || status=1; \
+	$(SIGNOFF) run signoff/gm_cell.toml -j $(CORES) || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/design_notes.rst
