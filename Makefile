@@ -57,7 +57,7 @@ doc/gm_cell_layout.png: layout/gm_cell.py
 # Main run: closed-loop tuning at typical, band 4
 # ----------------------------------------------------------------------------
 tune: setup build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at band=4 --at cap_scale=1.0 --out build/tune
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at band=4 --at cap_scale=1.0 --at temp=27 --out build/tune
 	$(PYTHON) benches/plot_vctrl.py build/tune doc/vctrl_tt_band4.png --until 12e-6
 
 # ----------------------------------------------------------------------------

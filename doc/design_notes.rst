@@ -6,10 +6,10 @@
 frisk-gyrator design notes
 =========================
 
-The figures in sections 1 to 4 come from development runs of the benches
+The figures in sections 1 to 8 come from development runs of the benches
 named beside them (`signoff sim` at tt unless a corner is named), on the cells
-as they stood at the time, and CI does not repeat them. Section 5 gives the CI
-run's own figures.
+as they stood at the time, and CI does not repeat them, unless a note names
+the sign-off run. Section 9 gives the CI run's own time.
 
 1 Transconductor and ladder
 ===========================
@@ -54,6 +54,37 @@ Each note gives the failure, its cause and the fix.
    ladder that capacitance is reciprocal and cancels between the forward and
    reverse cells of each gyrator. The design was judged on the ladder's ripple
    at lock instead, and the bench's figure is left as it is defined.
+
+8. **Degeneration device that expands at low overdrive.** The lvt device
+   alone gives k near -3 per V^2 at 0.2 V of overdrive with 133 mV across
+   it. A longer device (L = 2 to 3.3 to 3.5 um) and 45% more tail current
+   narrowed the spread, but V_ctrl is capped near 1.27 V at ss_cold, so k at
+   the lowest lock gm and the 1.8 times tuning range pull against each
+   other (k from -1.05 to +0.54 per V^2, range 1.38 to 1.60 times, gm bench
+   at the three corners). Both rows stand in signoff/pending.
+9. **Common-mode offset at ff_hot, band 0.** The p-side reference of the
+   old CMFB conducted backwards once vcmfb sat above cp, which gave the 166
+   mV offset. A two-stage CMFB on a fixed current, whose sense pairs return
+   through the mirror node cx, holds the common mode within 12.8 mV.
+10. **CMFB that railed in the gm bench.** Holding the outputs at vcm put the
+    new loop's few millivolts of offset on 70 dB of gain. The bench now
+    hangs the held outputs from a floating node.
+11. **Band-0 common-mode margin of 15 to 25 degrees.** The 0.5 uA mirror
+    diode put a pole near 14 MHz. The bleed XCB (1.5 uA) and 9 um Miller
+    capacitors give at least 51 degrees.
+12. **Node 1 over its capacitance.** 13 um Miller capacitors with the longer
+    pair put 2.12 pF of cells on the 2.09 pF of node 1. The 9 um capacitors
+    fit, and the cells are now 79% of node 1.
+13. **Common-mode limit cycle with long loads.** Loads of L = 3 um cut the
+    cell's offset from 2.7 to 1.9 mV, but their 2.4 pF of gate on vcmfb made
+    the CMFB slew, and the ladder held a +-0.5 V common-mode limit cycle in
+    start-up at ff_hot, band 4. The loads are L = 2 um, and the offset row
+    stands in signoff/pending (2.69 mV sigma against 1.4 mV).
+14. **Phase figure that hid a lead.** The antisymmetric part of the cell's
+    transadmittance showed about 1.9 degrees of lead from the source-node
+    capacitance and the longer degeneration device's channel. The pair was
+    lengthened to L = 1.2 um for Cgs lag. A spread of -0.41 to +1.07 degrees
+    remains, worst at ff_hot, band 0.
 
 2 Detectors and tuning chain
 ============================
@@ -111,6 +142,37 @@ Each note gives the failure, its cause and the fix.
     whose zero gives at least 47 degrees from 30 nA to 2 uA at the three
     corners. The resistor costs its drop at the extreme, about 1.5% of cutoff
     at band 4 in the tuning-chain bench.
+
+12. **Reset kick on the output node (DR10).** Holds reset onto the 2.1 pF
+    output node kicked it by about 20 mV. They now reset to levels of their
+    own from a divider in the tuning netlist, and the node sees gates only.
+13. **Late start after reset.** Clamping the charger to a rail during reset
+    made the valley cell start up to 8 ns late at ss_cold and read about 5 mV
+    wrong. A switch that shorts the amplifier's output to its mirror node
+    during reset starts the track from balance.
+14. **Divider taps 7 mV off.** Resistors of different lengths carry the
+    res_high_po end resistance (about 380 Ohm) unevenly. All 36 units of
+    the reset divider are now alike.
+15. **Slow chain-bench start.** The integrator, saturated from the operating
+    point, took about ten periods to recover. The holds get initial values,
+    and each segment of the bench runs ten periods.
+16. **Margin against accuracy.** Wider chargers, L = 1 um amplifier devices
+    or a 0.25 pF hold cut the tracking-loop margin to 6 to 43 degrees.
+    Doubling the amplifier tails restored at least 54 degrees with R C of
+    1.0 ns (peak) and 0.75 ns (valley).
+17. **Balance point against band.** The mirror diode's density sets how
+    close the charger idles to conduction. A wider diode read +0.78% at
+    band 4, a narrower one -1.55% at band 2 from over-reading after the
+    extreme. The middle value is kept, and the chain's systematic error
+    spreads from +0.42% (ss_cold, band 4) to -1.33% (ff_hot, band 2) in the
+    tuning bench, against a 0.3% line in the budget.
+18. **Mismatch of the detector cells.** The tuning chain's cutoff_mismatch
+    is 2.88% at band 4 and -3.36% at band 2 (offset bench, ss_cold, 30
+    samples), against 4.70% and 3.69% in the first cut. A development
+    Monte Carlo put 4.3 mV sigma on the peak cell and 5.3 mV on the valley
+    cell, against 2.2 mV for the integrator and 0.95 mV for the valley
+    followers, so the detector amplifiers need about four times their
+    device area, or offset cancellation, next.
 
 3 Sequencer and switches
 ========================
@@ -225,16 +287,129 @@ cutoff's slope against V_ctrl falls with mobility, the weak-inversion
 integrator's gm falls as 1/T, and the tuning wave's amplitude follows the
 supply (DR19). A current that rises with temperature and does not follow the
 resistor corner, or a loop filter zero that keeps the margin at four times
-the gain, is needed, so settle_slow_hot stays in signoff/pending with its best
-figure from the design as built.
+the gain, is needed, so settle_slow_hot stays in signoff/pending.
 
-7 Simulation time
+With the new detector cells and transconductor, the sign-off run of commit
+4e24602 settles in 380 cycles at ss, 1.62 V, 85 C, band 2 (186 at band 4),
+and also misses the locked settle row at tt, band 2 (248 cycles, where the
+first cut took at most 180). There V_ctrl crosses its final value at about
+115 cycles, overshoots by 1.16% at 190 and decays with a time constant of
+about 150 cycles. At tt, band 0 V_ctrl shows the same overshoot and slow
+return and moves 0.68% over the last 16 tuning periods, and at band 1 it
+moves 0.86% (loop_stability_typ, whose limit is 0.5%). A
+development run of the same circuits with the first cut's sequencer, whose
+square wave idles until the last two periods of the preset, settled in 249
+cycles, so DR16's change is not the cause. The tail is not yet analysed. A
+slow state in the new detector cells' read at the low bands and the fixed
+2 uA common-mode loop are the first suspects.
+
+7 Layout of the transconductor
+==============================
+
+layout/gm_cell.py draws gm_cell in four rows (loads with the p-side CMFB,
+input pairs with the degeneration and n-side CMFB devices, tails, bias), 181.9
+by 73.8 um. The input pairs of segments 2 to 4 are ABBA in two mirrored
+halves with a shared centroid, and the tails and loads are ABBA islands, with
+dummies at the ends of the pair and tail rows. Segments 0 and 1 are single
+devices of two fingers each, drawn opposite ways round, so both outputs get
+equal drain columns. `signoff run signoff/gm_cell.toml` ends in SIGNOFF PASS
+(zero DRC errors in KLayout and Magic, LVS match, 1027 fF of wiring, CMFB
+margin 49.8 to 77.7 degrees on the extraction). The failures met were these.
+
+1. **Finger order of the loads.** Load fingers listed as P P N N did not
+   chain their shared columns. ABBA order does.
+2. **li.5 at the end of a tap strip.** Narrowing the contact columns to
+   0.29 um left the last tap contact 0.06 um from the end of its li strip.
+   The li now runs 0.3 um past the tap.
+3. **Unlabelled unused ports.** seg_en0 and seg_enb0 reach no device, and the
+   match stopped on their missing labels. Each has a labelled met1 pin.
+4. **Source-node wiring.** The first drawing put 214 fF of wiring on the
+   pair's source nodes sp0 to sp4. Tails directly under the pairs, source
+   tracks nearest the devices and one met1 jumper per source net brought it
+   to 130 fF. The rest is mostly coupling inside the devices.
+
+The extraction costs the cell phase. The gm bench's net phase error at band 4
+is -1.80 degrees at tt, -2.11 at ss_cold and -1.53 at ff_hot on the
+extraction, against +0.02, -0.41 and +0.34 on the schematic (gm bench of
+signoff/gm_cell.toml with and without --schematic). With every source-node
+capacitor removed from the extraction, tt, band 4 read -0.22 degrees. The
+extraction also loads the ladder's nodes. The cells' own differential
+capacitance on nodes 1 to 4 at tt, band 4 is 2448, 2342, 2262 and 1774 fF
+extracted, against 1650, 1915, 1736 and 1250 fF from the schematic (a
+development deck of the bare ladder, every node driven in turn). Node 1 needs
+2.09 pF in all at gm = 125 uS, so the extracted cells alone exceed it by 17%
+and no MIM capacitor can restore the prototype there. The ladder therefore
+still simulates the schematic cell in signoff/filter.toml, and the layout key
+stands in signoff/pending, until the cell's output and input capacitance is
+cut or the ladder's gm and capacitors are raised together.
+
+make extracted writes the extraction with each device's fingers merged into
+one instance (layout/merge_fingers.py). On the first drawing, a closed-loop
+run at tt, band 4 with every ladder position extracted took 13 minutes in
+place of 20 and moved the cutoff by 0.04% and the ripple by 0.01 dB (+2.84%
+and 0.99 dB with Magic's own netlist).
+
+8 Crossings
+===========
+
+`signoff sim benches/sweeps/crossings.toml gm detector startup vhold` ran
+once at the five crossings (ss at 1.62 V and 85 C, ff at 1.98 V and 0 C, ff
+at 1.62 V and 85 C, ss with the passives low, ff with the passives high),
+with mismatch left out. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Worst figure at the crossings
+     - Status
+   * - cmfb_phase_margin
+     - 47.5 deg (ff, 0 C, band 0)
+     - met
+   * - nrl_output_conductance
+     - 0.084 uS (ff, passives high, band 0)
+     - met
+   * - detector_phase_margin
+     - 48.5 deg (ss, passives low)
+     - met
+   * - startup
+     - 19.98 us (ff, 1.62 V, 85 C, band 4)
+     - not met, listed in signoff/pending
+   * - gm_compression
+     - -1.35 per V^2 (ff, 0 C, band 0)
+     - not met, as at the corners
+   * - gm_cm_offset
+     - -12.8 mV (ff, passives high, band 4)
+     - met
+   * - gm_tuning_range
+     - 1.00 times (ss, 85 C, band 0)
+     - not met, as at the corners
+   * - gm_phase_error
+     - +1.09 deg (ss, 85 C, band 0)
+     - not met, as at the corners
+   * - hold_leakage
+     - 1.24 pA (ff, 1.62 V, 85 C)
+     - met
+   * - detector_droop
+     - 0.021 mV (ff, 1.62 V, 85 C)
+     - met
+
+The ladder and tuning benches and the closed loop at the crossings were not
+run, so the make target's second half (`make crossings`) has no record yet.
+At ss, 1.62 V, 85 C the cell reaches only its nominal gm at the top of the
+V_ctrl range, so the loop there has no margin for the capacitors at 1.2.
+
+9 Simulation time
 =================
 
-In CI, in a fresh clone on 8 cores, `.ci/run` took about 17 minutes, of which
-the sign-off run's spec check took 808 seconds. Its slowest bench run is the
-closed loop at tt, band 0, which took about 4.5 minutes for 23,763
-timepoints. A closed-loop run at band 4 takes about 17,000 timepoints.
+In a fresh clone of commit 4e24602 on 8 cores, `.ci/run` took about 64
+minutes, against the aim of 30. The spec check of signoff/filter.toml took
+3463 seconds and signoff/gm_cell.toml about 4 minutes. The loop bench now
+saves only what its measures read (DR21), but the run holds 25 closed-loop
+runs of 13,825 to 23,815 timepoints, each 8 to 15 minutes with eight at once,
+60 offset samples and 30 cell-offset samples. The first cut's run, with 21
+loop runs, took 17 minutes. The per-timepoint cost has not been analysed yet.
 
 The time step was checked once outside CI at tt, band 4: the loop bench's
 tuning phase, run to 10 us with TMAX of 20 us and again with TMAX of 1 ns,

@@ -155,7 +155,7 @@ change, its reason and the row that covers it.
        and the loop then started near 0 V and froze 68% low at band 0.
      - settle, tuned_cutoff_typ.
    * - The tuning phase lasts 768, 512, 512, 256 and 256 clock cycles in
-       bands 0 to 4 (24, 32, 64, 128 and 256 periods), not 512 cycles or 32
+       bands 0 to 4 (24, 32, 64, 64 and 128 periods), not 512 cycles or 32
        periods.
      - Simulation time, with every closed-loop run under 25,000 timepoints.
        The loop settles within 180 clock cycles of power-up at bands 2 and 4,
@@ -207,7 +207,12 @@ the following table. A row still unmet names its entry in signoff/pending.
        the loop locks a kicked waveform (tuned_cutoff_typ -4.27% at band 0,
        +0.26% at band 4).
      - Serious
-     - @DR10_FIX@
+     - Each cell is reset to a level of its own, never to the input: cells on
+       outp to vcm + vdd/18 (group P) or vcm + vdd/36 (group V), cells on outn
+       to the mirror levels, from a 36-unit res_high_po divider in the tuning
+       netlist with 1 pF on each tap. The peak cell's port list gains lvl.
+       A development deck at tt, band 4 found the output node within 0.83 mV
+       of its waveform with no resets at all.
      - Project rows tuning_mode_error and tuning_mode_error_typ (the loop's
        fundamental over DC against 4/pi |H(f0)|/H(0) of the same run's .ac,
        within +-2% of cutoff); tuned_cutoff_typ.
@@ -215,7 +220,9 @@ the following table. A row still unmet names its entry in signoff/pending.
      - The chain benches drove the detectors from an ideal waveform through
        1 kOhm and 0.2 pF, so they left out the kick and the node's recovery.
      - Moderate
-     - @DR11_FIX@
+     - The tuning and offset benches build the output node as the ladder
+       does: two cells fed with node 3's lock waveform, the load cell, the
+       output capacitor, wire and detector estimates and the next stage.
      - cutoff_mismatch; the tuning bench's systematic error at lock at bands
        2 and 4.
    * - DR12
@@ -224,14 +231,19 @@ the following table. A row still unmet names its entry in signoff/pending.
        signal: tuned_cutoff +7.65% at ss_cold, band 4, capacitors 1.2 and
        -7.76% at ff_hot, band 2, capacitors 0.8, hd3 -39.8 dBc at ff_hot.
      - Serious
-     - @DR12_FIX@
+     - Longer degeneration devices (L = 3.3 to 3.5 um), 45% more tail current,
+       a longer input pair (L = 1.2 um). k now spans -1.05 to +0.54 per V^2
+       and the rows stand in signoff/pending.
      - gm_compression (min -0.5 added) at 0.8 and 1.2 times the nominal gm,
        ladder_swing at ss_cold and ff_hot, tuned_cutoff, hd3.
    * - DR13
      - CMFB current scales with the band: common mode 33 mV low at tt, band
        0, 166 mV off at ff_hot, band 0, start-up 6.9 us there.
      - Serious
-     - @DR13_FIX@
+     - A two-stage CMFB on a fixed 2 uA in every band, whose sense pairs
+       return through a mirror node, with 9 um Miller capacitors. The
+       common mode sits within 12.8 mV of vcm and start-up takes at most
+       0.85 us at the three corners.
      - Project row gm_cm_offset (+-20 mV, bands 0 and 4, every corner);
        startup.
    * - DR14
@@ -259,26 +271,32 @@ the following table. A row still unmet names its entry in signoff/pending.
    * - DR17
      - An offset between the valley-term followers enters e whole.
      - Moderate
-     - @DR17_FIX@
+     - Followers and sinks doubled (W = 160 and 80 um), 0.95 mV sigma for the
+       valley pair.
      - cutoff_mismatch, whose bench includes the followers.
    * - DR18
      - The series resistor's lag (3 kOhm with 0.5 pF) cost about 1.5% of
        cutoff at band 4 and little at band 2.
      - Serious
-     - @DR18_FIX@
+     - Series resistor 2 kOhm in the peak cell (1.0 ns with 0.5 pF) and
+       1.5 kOhm in the valley cell (0.75 ns), with the amplifier tails doubled
+       to keep at least 54 deg of margin.
      - The tuning bench's systematic error at bands 2 and 4;
        detector_phase_margin.
    * - DR19
      - The tuning wave's levels are vcm +- vdd/18, so its amplitude follows
        the supply and, with DR12, moves the cutoff.
      - Moderate
-     - @DR19_FIX@
+     - None yet: the levels still follow the supply. ladder_swing now runs
+       the wave at 0.9, 1.0 and 1.1 times and stands in signoff/pending.
      - ladder_swing with the wave at +-10% amplitude.
    * - DR20
      - sizing/size_cells.py disagreed with the netlist, and the plan's table
        gave the tuning lengths in periods.
      - Minor
-     - @DR20_FIX@
+     - sizing/size_cells.py reads the mirror ratios from the netlist, and a
+       unit test fails when a sized device's length or current differs. The
+       tuning lengths are stated in clock cycles (768, 512, 512, 256 and 256).
      - tests/test_sizing.py.
    * - DR21
      - The loop bench saved every node (about 1.2 GB a run), and CI took 38
