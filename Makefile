@@ -79,14 +79,18 @@ signoff:
 # Runs outside CI, recorded in doc/design_notes.rst
 # ----------------------------------------------------------------------------
 # Each block's shortest bench, and the loop at bands 2 and 4, at the crossings
-# of the specified ranges.
+# of the specified ranges. The loop takes each crossing's own temperature by
+# --at, so the rows pinned to 0 C and 85 C add no runs there.
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high
 
 crossings: build
 	$(SIGNOFF) sim benches/sweeps/crossings.toml gm detector startup ladder tuning vhold \
 	    --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/blocks
-	$(SIGNOFF) sim benches/sweeps/crossings.toml loop --corner $(CROSSINGS) \
-	    --at band=2,4 --at cap_scale=1.0 -j $(CORES) --out build/crossings/loop
+	for crossing in ss_hot:85 ff_cold:0 ff_hot_low:85 ss_passives_low:0 ff_passives_high:85; do \
+	    $(SIGNOFF) sim benches/sweeps/crossings.toml loop --corner $${crossing%%:*} \
+	        --at temp=$${crossing##*:} --at band=2,4 --at cap_scale=1.0 -j $(CORES) \
+	        --out build/crossings/loop_$${crossing%%:*} || exit 1; \
+	done
 
 # The closed loop at ss_cold, band 4, with 30 fixed-seed mismatch samples.
 montecarlo: build

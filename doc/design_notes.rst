@@ -290,7 +290,7 @@ resistor corner, or a loop filter zero that keeps the margin at four times
 the gain, is needed, so settle_slow_hot stays in signoff/pending.
 
 With the new detector cells and transconductor, the sign-off run of commit
-4e24602 settles in 380 cycles at ss, 1.62 V, 85 C, band 2 (186 at band 4),
+5b7f63f settles in 380 cycles at ss, 1.62 V, 85 C, band 2 (186 at band 4),
 and also misses the locked settle row at tt, band 2 (248 cycles, where the
 first cut took at most 180). There V_ctrl crosses its final value at about
 115 cycles, overshoots by 1.16% at 190 and decays with a time constant of
@@ -403,7 +403,7 @@ V_ctrl range, so the loop there has no margin for the capacitors at 1.2.
 9 Simulation time
 =================
 
-In a fresh clone of commit 4e24602 on 8 cores, `.ci/run` took about 64
+In a fresh clone of commit 5b7f63f on 8 cores, `.ci/run` took about 64
 minutes, against the aim of 30. The spec check of signoff/filter.toml took
 3463 seconds and signoff/gm_cell.toml about 4 minutes. The loop bench now
 saves only what its measures read (DR21), but the run holds 25 closed-loop

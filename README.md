@@ -47,7 +47,7 @@ SIGNOFF OPEN, which is not a sign-off.
 
 The following table gives the locked rows. Each figure comes from the bench
 named in its last column, run by `signoff run signoff/filter.toml` in a fresh
-clone of commit 4e24602 at the corners shown (tt, ss_cold at 1.62 V and 0 C,
+clone of commit 5b7f63f at the corners shown (tt, ss_cold at 1.62 V and 0 C,
 ff_hot at 1.98 V and 85 C).
 
 | Row | Figure | Limit | Status | Run |
@@ -140,7 +140,7 @@ extracted` (the drawn cell's extraction with its fingers merged, for the
 ladder positions).
 
 The committed plot shows V_ctrl during power-up at tt, band 4 (the loop
-bench at tt, band 4, 27 C, on the schematics of commit 4e24602). The preset
+bench at tt, band 4, 27 C, on the schematics of commit 5b7f63f). The preset
 brings V_ctrl to about 1.17 V by 1.5 us, the loop settles at 1.211 V by 88
 clock cycles after the supply reaches 90%, and busy falls at 9.5 us, where
 the tuned cutoff is 17.728 MHz (+0.36%).
