@@ -22,7 +22,7 @@ setup:
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: rtl tables waveforms layout
+build: rtl tables waveforms layout extracted
 
 tables: build/sizing/gmid_tt.csv
 
@@ -40,9 +40,10 @@ layout: build/gds/gm_cell.gds
 build/gds/gm_cell.gds: layout/gm_cell.py
 	$(PYTHON) layout/gm_cell.py
 
-# The extraction with each device's fingers as one instance, for the ladder
-# positions: a closed-loop run at tt, band 4 took 13 minutes in place of 20,
-# and moved the cutoff by 0.04% and the ripple by 0.01 dB.
+# The extraction with each device's fingers as one instance, which every
+# position of the ladder simulates: on the first drawing a closed-loop run at
+# tt, band 4 took 13 minutes in place of 20, and moved the cutoff by 0.04%
+# and the ripple by 0.01 dB against Magic's own netlist.
 extracted: build/extracted/gm_cell_merged.spice
 
 build/extracted/gm_cell_merged.spice: build/gds/gm_cell.gds cells/gm_cell.spice layout/merge_fingers.py
@@ -57,7 +58,8 @@ doc/gm_cell_layout.png: layout/gm_cell.py
 # Main run: closed-loop tuning at typical, band 4
 # ----------------------------------------------------------------------------
 tune: setup build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at band=4 --at cap_scale=1.0 --at temp=27 --out build/tune
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --at band=4 --at cap_scale=1.0 --at temp=27 \
+	    --at vdd=1.8 --at vdd_dig=1.8 --out build/tune
 	$(PYTHON) benches/plot_vctrl.py build/tune doc/vctrl_tt_band4.png --until 12e-6
 
 # ----------------------------------------------------------------------------
@@ -79,23 +81,25 @@ signoff:
 # Runs outside CI, recorded in doc/design_notes.rst
 # ----------------------------------------------------------------------------
 # Each block's shortest bench, and the loop at bands 2 and 4, at the crossings
-# of the specified ranges. The loop takes each crossing's own temperature by
-# --at, so the rows pinned to 0 C and 85 C add no runs there.
+# of the specified ranges. The loop takes each crossing's own temperature and
+# supply by --at, so the rows pinned to 0 C, 85 C or 1.62 V add no runs there.
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high
 
 crossings: build
 	$(SIGNOFF) sim benches/sweeps/crossings.toml gm detector startup ladder tuning vhold \
 	    --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/blocks
-	for crossing in ss_hot:85 ff_cold:0 ff_hot_low:85 ss_passives_low:0 ff_passives_high:85; do \
-	    $(SIGNOFF) sim benches/sweeps/crossings.toml loop --corner $${crossing%%:*} \
-	        --at temp=$${crossing##*:} --at band=2,4 --at cap_scale=1.0 -j $(CORES) \
-	        --out build/crossings/loop_$${crossing%%:*} || exit 1; \
+	for crossing in ss_hot:85:1.62 ff_cold:0:1.98 ff_hot_low:85:1.62 ss_passives_low:0:1.62 ff_passives_high:85:1.98; do \
+	    corner=$${crossing%%:*}; rest=$${crossing#*:}; temp=$${rest%%:*}; supply=$${rest#*:}; \
+	    $(SIGNOFF) sim benches/sweeps/crossings.toml loop --corner $$corner \
+	        --at temp=$$temp --at vdd=$$supply --at vdd_dig=$$supply --at band=2,4 --at cap_scale=1.0 \
+	        -j $(CORES) --out build/crossings/loop_$$corner || exit 1; \
 	done
 
 # The closed loop at ss_cold, band 4, with 30 fixed-seed mismatch samples.
 montecarlo: build
 	$(SIGNOFF) sim benches/sweeps/montecarlo.toml loop --corner ss_cold \
-	    --at band=4 --at cap_scale=1.0 -j $(CORES) --out build/montecarlo
+	    --at temp=0 --at vdd=1.62 --at vdd_dig=1.62 --at band=4 --at cap_scale=1.0 \
+	    -j $(CORES) --out build/montecarlo
 
 pending:
 	@echo "---- signoff/pending ----"

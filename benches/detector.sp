@@ -38,16 +38,40 @@ Ivl    vdd     hold_v  0
 Xpk  inp  hold_p  rst  rstb  lvl  vbn  vdd  0  peak_cell
 Xvl  inv  hold_v  rst  rstb  lvl  vbn  vdd  0  valley_cell
 
+* Each cell's offset store floats while it tracks, so an operating point
+* alone leaves it where leakage and GMIN put it. The store is pinned
+* through 1 GOhm to the level that a reset leaves on it (found by the first
+* operating point below); above 2 kHz the store's own 0.1 pF holds it.
+Rzp    xpk.za  zp  1G
+Rzv    xvl.za  zv  1G
+Vzp    zp      0   {vdd/2}
+Vzv    zv      0   {vdd/2}
+
 *----------------------------------------------------------------
 * Measure
 *----------------------------------------------------------------
 .control
 set num_threads=1
-save inp inv hold_p hold_v xpk.sense xvl.sense
+save inp inv hold_p hold_v xpk.sense xvl.sense xpk.za xvl.za vdd
+
+let pm_worst = 180
+
+* the offset stores at the level of a reset
+op
+set vsup = "$&v(vdd)"
+alter @vrst[dc] = $vsup
+alter @vrstb[dc] = 0
+op
+set zp_held = "$&v(xpk.za)"
+set zv_held = "$&v(xvl.za)"
+alter @vzp[dc] = $zp_held
+alter @vzv[dc] = $zv_held
+alter @vrst[dc] = 0
+alter @vrstb[dc] = $vsup
+echo "store levels: peak $zp_held valley $zv_held"
 
 * the return ratio comes from the closed loop of this unity-feedback
 * follower, T = H/(1-H), with H taken at the node that the amplifier senses
-let pm_worst = 180
 foreach load 3e-8 1e-7 3e-7 1e-6 2e-6
   alter @ipk[dc] = $load
   alter @ivl[dc] = $load

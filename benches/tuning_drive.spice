@@ -33,11 +33,18 @@ Venb4  enb4   0     {band >= 4 ? 0 : vdd}
 * the output capacitor, wire and estimated detector loads, and the next
 * stage. Node 3 itself carries the ideal lock waveform (node3.pwl), so the
 * output node has its real impedance and its own recovery from any kick.
-* XK4 and the fixed loads must follow netlist/ladder.spice.
-XD1    n3p   n3n   outp  outn  vctrl vcm en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 gm_cell
-XD2    n3p   n3n   outp  outn  vctrl vcm en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 gm_cell
-XD3    outn  outp  outp  outn  vctrl vcm en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 gm_cell
-XK4    outp  outn  sky130_fd_pr__cap_mim_m3_1  W={18.81*sqrt(cap_scale)}  L={18.81*sqrt(cap_scale)}
+* The input resistors, XK4 and the fixed loads must follow
+* netlist/ladder.spice.
+XD1    gd1p  gd1n  outp  outn  vctrl vcm en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 gm_cell
+XRd1P   n3p   gd1p  sky130_fd_pr__res_generic_po  W=1  L=9.34
+XRd1N   n3n   gd1n  sky130_fd_pr__res_generic_po  W=1  L=9.34
+XD2    gd2p  gd2n  outp  outn  vctrl vcm en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 gm_cell
+XRd2P   n3p   gd2p  sky130_fd_pr__res_generic_po  W=1  L=9.34
+XRd2N   n3n   gd2n  sky130_fd_pr__res_generic_po  W=1  L=9.34
+XD3    gd3p  gd3n  outp  outn  vctrl vcm en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 gm_cell
+XRd3P   outn   gd3p  sky130_fd_pr__res_generic_po  W=1  L=9.34
+XRd3N   outp   gd3n  sky130_fd_pr__res_generic_po  W=1  L=9.34
+XK4    outp  outn  sky130_fd_pr__cap_mim_m3_1  W={22.21*sqrt(cap_scale)}  L={22.21*sqrt(cap_scale)}
 Cwp    outp  0     15f
 Cwn    outn  0     15f
 Cdp    outp  0     40f

@@ -6,10 +6,14 @@
 frisk-gyrator design notes
 =========================
 
-The figures in sections 1 to 8 come from development runs of the benches
+The figures in sections 1 to 8 and 10 come from development runs of the benches
 named beside them (`signoff sim` at tt unless a corner is named), on the cells
 as they stood at the time, and CI does not repeat them, unless a note names
-the sign-off run. Section 9 gives the CI run's own time.
+the sign-off run. The "development sign-off run" is `signoff run
+signoff/filter.toml` on the working tree of the commit that brought the
+extracted cell into the ladder, made before the detector bench's store pin
+(section 2, note 21), so its detector rows were replaced by a `signoff sim`
+of that bench. Section 9 gives the CI run's own time.
 
 1 Transconductor and ladder
 ===========================
@@ -173,6 +177,34 @@ Each note gives the failure, its cause and the fix.
     cell, against 2.2 mV for the integrator and 0.95 mV for the valley
     followers, so the detector amplifiers need about four times their
     device area, or offset cancellation, next.
+19. **Offset cancellation in the detector cells.** Each detector amplifier
+    now stores its own offset at every reset: its input gate is switched
+    from the output node to the sense node, and a current source on the
+    amplifier's output (XMA) is diode-connected onto a 0.1 pF store, whose
+    held gate then cancels the pair's and mirror's offset while the cell
+    tracks. With a 0.1 pF store the offset bench at ss_cold (30 samples)
+    gave -2.31% at band 2 and +1.85% at band 4 for cutoff_mismatch
+    (|mean| + 3 sigma), against -3.60% and +2.89% before.
+20. **Store droop over the long periods.** The store holds through a whole
+    read window, and the tuning chain's systematic error grew with the
+    period: -7.97% at ff_hot, band 0 against -3.41% before, -2.04% against
+    -1.36% at band 2, and no change at band 4 (tuning bench); at tt, band 0
+    it was -2.14% against -1.55%. The store's leakage at 85 C is the cause
+    suspected from that pattern; which device leaks was not isolated. A
+    0.5 pF store cut the excess to -1.18% at ff_hot, band 0, but it does not
+    settle within the 14 ns reset at band 4, and cutoff_mismatch at band 4
+    became -3.20% (offset bench, ss_cold, 30 samples). The 0.1 pF store is
+    kept; no locked row runs the loop at ff_hot, band 0.
+21. **Tracking-loop bench with a floating store.** The detector bench takes
+    the tracking loop's margin from an operating point, where the offset
+    store floats wherever leakage and GMIN put it. The valley cell's loop
+    then showed no unity-gain crossing at any load (-999 degrees) in the
+    development sign-off run; the store's level there was not read. The bench now
+    finds the store's level in a first operating point with the cells in
+    reset and pins the store to it through 1 GOhm, which the store's 0.1 pF
+    shorts above 2 kHz. The margin reads 57.2 to 61.2 degrees at the three
+    corners, and the planted small hold still fails the row (-12.6 degrees
+    at ff_hot).
 
 3 Sequencer and switches
 ========================
@@ -338,10 +370,35 @@ capacitance on nodes 1 to 4 at tt, band 4 is 2448, 2342, 2262 and 1774 fF
 extracted, against 1650, 1915, 1736 and 1250 fF from the schematic (a
 development deck of the bare ladder, every node driven in turn). Node 1 needs
 2.09 pF in all at gm = 125 uS, so the extracted cells alone exceed it by 17%
-and no MIM capacitor can restore the prototype there. The ladder therefore
-still simulates the schematic cell in signoff/filter.toml, and the layout key
-stands in signoff/pending, until the cell's output and input capacitance is
-cut or the ladder's gm and capacitors are raised together.
+and no MIM capacitor could restore the prototype there.
+
+The ladder's gm and capacitors were therefore raised together. The tails
+carry 6.75 uA a unit in place of 5 (the tail diode XB4 narrowed from 8 to
+5.93 um, the CMFB tail and bleed narrowed to keep their currents, and each
+degeneration device widened by 1.35 to keep its overdrive), so gm at band 4
+is 168.75 uS, and sizing/ladder.py recomputed the node capacitors from the
+extracted cells' share at tt, band 4 (2328, 2294, 2193 and 1698 fF on
+nodes 1 to 4). The redrawn cell still ends in SIGNOFF PASS in
+signoff/gm_cell.toml, and signoff/filter.toml now simulates the extraction,
+with fingers merged, in every ladder position and every bench.
+
+The extraction's lead then showed in the ladder. With the new capacitors and
+no other change, the ladder bench read 1.24 dB of ripple at tt, band 4 at
+lock (limit 0.8 dB), and a closed-loop run at tt, band 4 read 1.18 dB, and
+0.88 dB at band 2. Series resistors on the node capacitors, which add lead,
+made it worse (1.61, 1.82 and 1.99 dB for 0.6, 1.0 and 1.4 times a set of
+values computed for 1.8 degrees), which confirmed that the ladder's Q was
+low. A resistor in series with each cell's inputs lags with the cell's input
+capacitance in proportion to frequency, as the wiring's lead grows. In the
+ladder bench at tt, band 4, 200, 400 and 700 Ohm read 0.96, 0.64 and
+0.75 dB. Across the three corners and bands 0, 2 and 4, 450 Ohm read 0.49
+to 0.80 dB (worst at ff_hot, band 4) and 550 Ohm 0.48 to 0.75 dB (worst at
+ss_cold, band 4), so the slow corner peaks with more resistance and the fast
+corner flattens with less. Closed-loop runs at 500 Ohm read 0.857 dB at
+ss_cold, band 4 (a fail) and at most 0.74 dB elsewhere; at 450 Ohm they read
+0.764 and 0.713 dB at ss_cold, bands 2 and 4, and 0.736 and 0.676 dB at
+ff_hot. 450 Ohm (poly, W = 1, L = 9.34 um) is kept. The cell's own
+gm_phase_error, judged on the extraction alone, does not see the resistors.
 
 make extracted writes the extraction with each device's fingers merged into
 one instance (layout/merge_fingers.py). On the first drawing, a closed-loop
@@ -395,10 +452,74 @@ with mismatch left out. The results are given in the following table.
      - 0.021 mV (ff, 1.62 V, 85 C)
      - met
 
-The ladder and tuning benches and the closed loop at the crossings were not
-run, so the make target's second half (`make crossings`) has no record yet.
 At ss, 1.62 V, 85 C the cell reaches only its nominal gm at the top of the
 V_ctrl range, so the loop there has no margin for the capacitors at 1.2.
+
+The closed loop was run once at bands 2 and 4 with nominal capacitors at the
+three crossings that CI does not run (`signoff sim
+benches/sweeps/crossings.toml loop`, on the schematic circuits of commit
+dc2cbba, each crossing at its own temperature). The two crossings that CI
+runs as project rows are given from the CI run of commit 5b7f63f. Figures
+outside a locked limit are marked "fail"; the settle limit is 200 cycles,
+ripple 0.8 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 18 18 20
+
+   * - Crossing, band 2 / band 4
+     - Settle, cycles
+     - Tuned cutoff, %
+     - Ripple, dB
+     - hd3, dBc
+   * - ff, 1.62 V, 85 C
+     - 84 / 93
+     - -0.63 / -0.30
+     - 0.98 fail / 0.885 fail
+     - -64.5 / -43.2
+   * - ff, passives high
+     - 149 / 102
+     - -2.24 / +0.46
+     - 1.15 fail / 0.52
+     - -50.3 / -43.5
+   * - ss, passives low
+     - 275 fail / 118
+     - +3.28 / +0.44
+     - 0.84 fail / 0.85 fail
+     - -50.8 / -44.4
+   * - ss, 1.62 V, 85 C (CI)
+     - 380 fail / 186
+     - -0.84 / +0.44
+     - 0.525 at most
+     - -50.7 / -41.5
+   * - ff, 1.98 V, 0 C (CI)
+     - 124 / 83
+     - -3.39 / -0.90
+     - 0.797 at most
+     - -51.0 / -46.5
+
+The tuning-mode error at ff, 1.62 V, 85 C was +1.84% and +0.38%, and at ss
+with the passives low +3.62% and +0.98%. The ripple fails at the crossings
+where the resistors and capacitors sit at one extreme and the devices at the
+other, or the supply is low with fast devices: the negative-resistance
+loads' residual conductance and the cell's phase then move the ladder's Q.
+
+signoff/filter.toml now holds project rows at the three crossings that its
+corners reach with `at`: ripple, tuned cutoff and HD3 at ss, 1.62 V, 85 C
+and at ff, 1.98 V, 0 C (the runs of settle_slow_hot and
+loop_stability_fast_cold), and ripple and HD3 at ff, 1.62 V, 85 C (two more
+loop runs). In the development sign-off run of the extracted cell with the
+cells' input resistors, the ripple rows failed at all three (0.88 dB at ss,
+85 C, band 4; 0.93 dB at ff, 0 C, band 2; 0.92 dB at ff, 1.62 V, 85 C, band
+2), and the tuned cutoff (-3.86 to -0.03%) and HD3 (-44.0 dBc at worst) held;
+the failing rows stand in signoff/pending. The crossings with the passives
+at the opposite extreme need corners of their own, which would put every
+locked row at them in CI, so they run in `make crossings` only, and the
+crossings entry of signoff/pending carries their figures. On the same
+circuits as the development sign-off run, the loop at ss with the passives
+low read 0.97 dB of ripple and settled in 233 cycles at band 2 (tuned
+cutoff +0.49%), and at ff with the passives high it read 0.82 dB at band 2
+and 0.92 dB at band 4 (tuned cutoff -2.94% and +0.34%, HD3 -46.8 dBc).
 
 9 Simulation time
 =================
@@ -409,10 +530,88 @@ minutes, against the aim of 30. The spec check of signoff/filter.toml took
 saves only what its measures read (DR21), but the run holds 25 closed-loop
 runs of 13,825 to 23,815 timepoints, each 8 to 15 minutes with eight at once,
 60 offset samples and 30 cell-offset samples. The first cut's run, with 21
-loop runs, took 17 minutes. The per-timepoint cost has not been analysed yet.
+loop runs, took 17 minutes.
+
+The time of one run was analysed on the circuits of commit dc2cbba with the
+loop bench's tuning phase cut to 4 us at tt, band 4 (development runs, one
+thread each, with other runs sharing the machine). The base case took 240 s
+for 7,259 accepted timepoints and 33,471 iterations (4.6 a timepoint), and
+in a full tuning run at tt, band 2 ngspice spent 504 of 650 s loading the
+devices' models, so the cost is the transistor count times the iterations,
+not the matrix solution. Gear
+integration took 318 s (47,833 iterations); a slower edge on the digital
+bridges (300 ps) gained nothing; reltol = 2e-3 saved 13% but moved V_ctrl
+by 0.4 mV, about 0.15% of cutoff, and was not kept. A first-cut closed-loop
+run at tt, band 2 under the same load took about 14 minutes, so the
+per-run cost has not doubled since the first cut: the CI run is long
+because it holds 25 loop runs (now 27, with the crossing rows) of 8 to 15
+minutes each, eight at a time, and 90 mismatch samples. A shorter tuning
+phase at band 2 (384 clock cycles in place of 512) would save about a
+quarter of those runs only once settling stays under 200 cycles there. The
+aim of 30 minutes is not met.
 
 The time step was checked once outside CI at tt, band 4: the loop bench's
 tuning phase, run to 10 us with TMAX of 20 us and again with TMAX of 1 ns,
 froze V_ctrl at 1124.1 mV and 1123.5 mV (16,332 and 22,021 timepoints). The
 0.6 mV difference is worth about 0.2% of cutoff at 380% per volt. The 10 ms
 hold was not part of this comparison.
+
+10 Slow tail of V_ctrl at the low bands
+=======================================
+
+The settle row at tt, band 2 (248 clock cycles against 200), the V_ctrl
+movement at bands 0 and 1 (loop_stability_typ) and the tuning-mode error at
+bands 0 and 1 (tuning_mode_error_typ) share one cause, found with short
+development benches on the circuits of commit dc2cbba.
+
+The segments of gm_cell that a band switches off keep their pairs' gates on
+the ladder's nodes, but their tails are off and their source nodes float. A
+single cell at tt, band 2, powered up in a transient, showed segment 3's
+source node at 0.611 V after 1 us, 0.666 V after 5 us and 0.706 V after
+20 us, creeping towards its operating point of 0.79 V. As the source rises,
+the idle pair's gate capacitance falls from that of a channel to that of an
+overlap, so the ladder's input and node capacitance fall for tens of
+microseconds after power-up: the ladder's input node, driven through
+100 kOhm, grew from 14.94 to 17.04 mV of amplitude over 30 us. The loop
+follows this drift. In a loop run at tt, band 2, V_ctrl ramped down through
+the whole tuning phase while the chain's error stayed at +1 to +2 mV, which
+is the overshoot and slow tail of the settle row. Band 4, with no idle
+segment, shows none, and every bias node (vcm, vbn, the detector levels, the
+integrator's bias and vpreset) stayed flat within the run.
+
+Three attempts to hold the idle sources were recorded, each on a copy of the
+circuits of commit dc2cbba, and none was kept:
+
+1. A PMOS switch (W = 0.42, L = 0.15 um) from each idle source to vdd, gate on
+   the segment's enable. A loop run at tt, band 2 settled in 102 cycles (248
+   before), with 0.014% of V_ctrl movement, -0.68% tuning-mode error and
+   -1.76% tuned cutoff, and at band 0 in 197 cycles with 0.13% movement. The
+   ripple at band 2, however, rose to 1.11 dB against the 0.8 dB limit (0.64
+   before). A bare-ladder .ac at band 2 with V_ctrl fixed at 1.2067 V read
+   0.628 dB and 4.485 MHz before, 1.052 dB and 4.362 MHz with the switch.
+   With the source held at AC ground, the idle pair's channel couples its
+   gate to its drain: the cell's input conductance at 4.4 MHz rose from 7.19
+   to 8.59 uS and its output capacitance from 389 to 404 fF. The switch's
+   width made no difference.
+2. An NMOS clamp holding each idle source one threshold under the inverted
+   enable (about 1.2 to 1.3 V). The drift fell to 0.07% over 30 us, and the
+   bare ladder's ripple read 1.08 dB.
+3. An NMOS switch parking each idle source at vcm. The bare ladder read
+   1.73 dB and 4.04 MHz.
+
+Any fixed potential on the idle sources keeps the capacitance from drifting
+but adds an idle pair's channel and conductance to the node at a phase that
+the ladder was not sized for. The next step is to size the node capacitors
+and the negative-resistance loads with the idle segments parked, so that the
+ripple holds with the drift gone.
+
+With the redrawn cell (6.75 uA a tail unit) simulated from its extraction,
+the cells' input resistors of section 7 and the offset-cancelled detectors,
+the development sign-off run settled in 55 cycles at tt, band 2 and at most
+179 cycles in every locked settle case, and the tuning-mode error at tt read
++0.08 to +0.52% in bands 0 to 4, so the settle and tuning_mode_error_typ
+rows are met. V_ctrl still moves 0.90% at band 0 and 0.59% at band 1 over
+the last 16 tuning periods (loop_stability_typ, limit 0.5%), where it
+settles in 48 and 236 cycles. Which of the three changes shortened the tail
+was not isolated, and the idle sources are still left floating, so
+loop_stability_typ stands in signoff/pending with these figures.

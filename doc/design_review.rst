@@ -232,8 +232,10 @@ the following table. A row still unmet names its entry in signoff/pending.
        -7.76% at ff_hot, band 2, capacitors 0.8, hd3 -39.8 dBc at ff_hot.
      - Serious
      - Longer degeneration devices (L = 3.3 to 3.5 um), 45% more tail current,
-       a longer input pair (L = 1.2 um). k now spans -1.05 to +0.54 per V^2
-       and the rows stand in signoff/pending.
+       a longer input pair (L = 1.2 um). k spanned -1.05 to +0.54 per V^2 on
+       the schematic, and spans -2.43 to -0.34 on the redrawn cell's
+       extraction (design notes, sections 1 and 7); the rows stand in
+       signoff/pending.
      - gm_compression (min -0.5 added) at 0.8 and 1.2 times the nominal gm,
        ladder_swing at ss_cold and ff_hot, tuned_cutoff, hd3.
    * - DR13
@@ -272,8 +274,11 @@ the following table. A row still unmet names its entry in signoff/pending.
      - An offset between the valley-term followers enters e whole.
      - Moderate
      - Followers and sinks doubled (W = 160 and 80 um), 0.95 mV sigma for the
-       valley pair.
-     - cutoff_mismatch, whose bench includes the followers.
+       valley pair. The detector amplifiers, the larger offset term, now
+       cancel their own offset at every reset on a 0.1 pF store (design
+       notes, section 2, notes 19 and 20).
+     - cutoff_mismatch, whose bench includes the followers and the
+       detector cells.
    * - DR18
      - The series resistor's lag (3 kOhm with 0.5 pF) cost about 1.5% of
        cutoff at band 4 and little at band 2.

@@ -22,40 +22,40 @@ DEVICES = {
     "XB1":  ("pb",    "vbn",      "vss",   "n",   1,      2,     1),
     "XB2":  ("pb",    "pb",       "vdd",   "pl",  2,      2,     1),
     "XB3":  ("vbt",   "pb",       "vdd",   "pl",  2,      2,     1),
-    "XB4":  ("vbt",   "vbt",      "vss",   "n",   8,      2,     1),
+    "XB4":  ("vbt",   "vbt",      "vss",   "n",   5.93,   2,     1),
     "XI0P": ("outn",  "inp",      "sp0",   "nl",  21.2,   1.2,   2),
     "XI0N": ("outp",  "inn",      "sn0",   "nl",  21.2,   1.2,   2),
     "XT0P": ("sp0",   "vbt",      "vss",   "n",   16,     2,     2),
     "XT0N": ("sn0",   "vbt",      "vss",   "n",   16,     2,     2),
-    "XD0":  ("sp0",   "vctrl",    "sn0",   "nl",  0.5,    3.3,   1),
+    "XD0":  ("sp0",   "vctrl",    "sn0",   "nl",  0.68,   3.3,   1),
     "XS1":  ("tg1",   "seg_en1",  "vbt",   "n",   1,      0.15,  1),
     "XO1":  ("tg1",   "seg_enb1", "vss",   "n",   1,      0.15,  1),
     "XI1P": ("outn",  "inp",      "sp1",   "nl",  21.2,   1.2,   2),
     "XI1N": ("outp",  "inn",      "sn1",   "nl",  21.2,   1.2,   2),
     "XT1P": ("sp1",   "tg1",      "vss",   "n",   16,     2,     2),
     "XT1N": ("sn1",   "tg1",      "vss",   "n",   16,     2,     2),
-    "XD1":  ("sp1",   "vctrl",    "sn1",   "nl",  0.5,    3.3,   1),
+    "XD1":  ("sp1",   "vctrl",    "sn1",   "nl",  0.68,   3.3,   1),
     "XS2":  ("tg2",   "seg_en2",  "vbt",   "n",   1,      0.15,  1),
     "XO2":  ("tg2",   "seg_enb2", "vss",   "n",   1,      0.15,  1),
     "XI2P": ("outn",  "inp",      "sp2",   "nl",  42.4,   1.2,   4),
     "XI2N": ("outp",  "inn",      "sn2",   "nl",  42.4,   1.2,   4),
     "XT2P": ("sp2",   "tg2",      "vss",   "n",   32,     2,     4),
     "XT2N": ("sn2",   "tg2",      "vss",   "n",   32,     2,     4),
-    "XD2":  ("sp2",   "vctrl",    "sn2",   "nl",  0.9,    3.4,   1),
+    "XD2":  ("sp2",   "vctrl",    "sn2",   "nl",  1.22,   3.4,   1),
     "XS3":  ("tg3",   "seg_en3",  "vbt",   "n",   1,      0.15,  1),
     "XO3":  ("tg3",   "seg_enb3", "vss",   "n",   1,      0.15,  1),
     "XI3P": ("outn",  "inp",      "sp3",   "nl",  84.8,   1.2,   8),
     "XI3N": ("outp",  "inn",      "sn3",   "nl",  84.8,   1.2,   8),
     "XT3P": ("sp3",   "tg3",      "vss",   "n",   64,     2,     8),
     "XT3N": ("sn3",   "tg3",      "vss",   "n",   64,     2,     8),
-    "XD3":  ("sp3",   "vctrl",    "sn3",   "nl",  1.8,    3.5,   1),
+    "XD3":  ("sp3",   "vctrl",    "sn3",   "nl",  2.43,   3.5,   1),
     "XS4":  ("tg4",   "seg_en4",  "vbt",   "n",   1,      0.15,  1),
     "XO4":  ("tg4",   "seg_enb4", "vss",   "n",   1,      0.15,  1),
     "XI4P": ("outn",  "inp",      "sp4",   "nl",  169.6,  1.2,   16),
     "XI4N": ("outp",  "inn",      "sn4",   "nl",  169.6,  1.2,   16),
     "XT4P": ("sp4",   "tg4",      "vss",   "n",   128,    2,     16),
     "XT4N": ("sn4",   "tg4",      "vss",   "n",   128,    2,     16),
-    "XD4":  ("sp4",   "vctrl",    "sn4",   "nl",  3.6,    3.5,   1),
+    "XD4":  ("sp4",   "vctrl",    "sn4",   "nl",  4.86,   3.5,   1),
     "XLP":  ("outp",  "vcmfb",    "vdd",   "pl",  31,     2,     4),
     "XLN":  ("outn",  "vcmfb",    "vdd",   "pl",  31,     2,     4),
     "XY":   ("nrl",   "vcmfb",    "vdd",   "pl",  1,      2,     1),
@@ -66,14 +66,14 @@ DEVICES = {
     "XCN1": ("cx",    "outp",     "cn",    "nl",  0.42,   6,     1),
     "XCN2": ("cx",    "outn",     "cn",    "nl",  0.42,   6,     1),
     "XCN3": ("vcmfb", "vcm",      "cn",    "nl",  0.84,   6,     1),
-    "XCT0": ("cn",    "vbt",      "vss",   "n",   6.4,    2,     1),
+    "XCT0": ("cn",    "vbt",      "vss",   "n",   4.74,   2,     1),
     "XCP1": ("cx",    "outp",     "cp",    "pl",  1,      2,     1),
     "XCP2": ("cx",    "outn",     "cp",    "pl",  1,      2,     1),
     "XCP3": ("vss",   "vcm",      "cp",    "pl",  2,      2,     1),
     "XCPT": ("cp",    "pb",       "vdd",   "pl",  0.8,    2,     1),
     "XCD":  ("cx",    "cx",       "vdd",   "pl",  0.42,   1.1,   1),
     "XCM":  ("vcmfb", "cx",       "vdd",   "pl",  0.42,   1.8,   1),
-    "XCB":  ("cx",    "vbt",      "vss",   "n",   4.8,    2,     1),
+    "XCB":  ("cx",    "vbt",      "vss",   "n",   3.56,   2,     1),
 }
 
 CAPACITORS = {
@@ -159,9 +159,11 @@ ROWS = [
                  ("pb", ["XB1"])]},
 ]
 
-# Spines of the supplies run down the left-hand side and those of the capacitor
-# nets down the right. Every other spine takes the side with less track.
-LEFT = {"vss", "vdd"}
+# The vss spine runs down the left-hand side and those of the capacitor nets
+# down the right. The load row is drawn at the right-hand end, next to its
+# capacitors, which keeps its output tracks short. Every other spine, vdd
+# included, takes the side with less track.
+LEFT = {"vss"}
 RIGHT = {"outp", "outn", "vcmfb"}
 
 # Tracks and spines run the positive side first and the negative side last,
@@ -169,6 +171,7 @@ RIGHT = {"outp", "outn", "vcmfb"}
 # the source nodes the sources come nearest the devices, largest segment
 # first, and the bias tracks lie in the middle. There sp0 and sn4 (or sn0 and
 # sp4) are neighbours, which is safe because their tracks do not overlap.
+OUTPUTS = {"outp", "outn"}
 POSITIVE = ["inp", "outp", "sp0", "sp1", "sp2", "sp3", "sp4"]
 NEGATIVE = ["inn", "outn", "sn0", "sn1", "sn2", "sn3", "sn4"]
 
@@ -207,6 +210,7 @@ CONTACT = 0.17       # licon and mcon
 STRAP = 0.26         # met1 straps and met2 tracks
 PITCH = 0.40         # met2 tracks in a channel
 SPINE_PITCH = 0.45   # met1 spines at the sides
+OUTPUT_GAP = 0.40    # extra space beside the output tracks
 ISLAND_GAP = 0.5
 TAP = 0.41
 TAP_GAP = 0.55       # diffusion to tap
@@ -360,21 +364,34 @@ def build_rows(x_start):
     return rows, x_end
 
 
+def shift(row, dx):
+    """Move a row along x, so that its output tracks stay short."""
+    for island in row["islands"]:
+        island.place(snap(island.x + dx), island.y)
+    row["x0"], row["x1"] = row["x0"] + dx, row["x1"] + dx
+
+
+def place_tracks(tracks, nets, y):
+    """Tracks from y upwards, the outputs kept a track's width further from their neighbours."""
+    for previous, net in zip([None] + nets, nets):
+        if previous and (net in OUTPUTS or previous in OUTPUTS):
+            y += OUTPUT_GAP
+        tracks[net] = snap(y)
+        y += PITCH
+    return y
+
+
 def stack(rows):
     """Give each row its y, bottom row first, and each channel's tracks."""
     y = 0.0
     for row in reversed(rows):
         row["tracks"] = {"down": {}, "up": {}}
         y += 0.3
-        for net in reversed(row["down_nets"]):
-            row["tracks"]["down"][net] = snap(y)
-            y += PITCH
+        y = place_tracks(row["tracks"]["down"], list(reversed(row["down_nets"])), y)
         row["tap"] = snap(y - PITCH + 0.45)
         row["y"] = snap(row["tap"] + TAP + TAP_GAP)
         y = row["y"] + row["height"] + HEAD + 0.45
-        for net in row["up_nets"]:
-            row["tracks"]["up"][net] = snap(y)
-            y += PITCH
+        y = place_tracks(row["tracks"]["up"], row["up_nets"], y)
         y += 0.3 - PITCH
         row["top"] = snap(y)
         for island in row["islands"]:
@@ -400,7 +417,7 @@ def draw_row(out, row, spines):
     supply = "vss" if kind == "n" else "vdd"
     spine = spines[supply]
     middle = (tap_low + tap_high) / 2
-    out.box("li", min(spine - 0.2, x0 - 0.2), middle - 0.085, max(spine + 0.2, x1 + 0.3), middle + 0.085)
+    out.box("li", min(spine - 0.2, x0 - 0.3), middle - 0.085, max(spine + 0.2, x1 + 0.3), middle + 0.085)
     out.square("mcon", spine, middle, CONTACT)
     if kind == "p":
         out.box("nwell", x0 - 0.6, tap_low - 0.4, x1 + 0.6, top + 0.4)
@@ -526,6 +543,9 @@ def build():
     check()
     out = Drawing("gm_cell")
     rows, x_end = build_rows(0.0)
+    load = rows[0]
+    cap_width = 3.0 + 2 * CAPACITORS["XCCP"][2] + 0.84 + 2.4
+    shift(load, x_end - cap_width - load["x1"])
     stack(rows)
 
     # spines of nets that leave their channel
@@ -544,7 +564,6 @@ def build():
                 cost[net][1] += x_end - min(xs)
     right = order(net for net in joined - LEFT if net in RIGHT or cost[net][1] < cost[net][0])
     left = order(joined - set(right))
-    load = rows[0]
     cap_x = load["x1"] + 3.0
     cap_end = cap_x + 2 * CAPACITORS["XCCP"][2] + 0.84 + 2.4
     right_start = max(x_end, cap_end) + 1.0

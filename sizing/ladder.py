@@ -20,7 +20,7 @@ import numpy as np
 ORDER = 4
 LOAD_RATIO = 0.5  # R_L / R_S
 CLOCK_HZ = 35.328e6
-GM_BAND4 = 125e-6
+GM_BAND4 = 168.75e-6
 MIM_FARADS_PER_UM2 = 2e-15  # typical sky130_fd_pr__cap_mim_m3_1, with its 0.15 um edge growth
 MIM_EDGE_UM = 0.15
 NEXT_STAGE_FARADS = 0.2e-12  # per leg, the specified nominal load on outp and outn
@@ -147,6 +147,18 @@ def read_netlist(path):
     if not body:
         raise ValueError(f"{path}: no subcircuit ladder")
     lines = re.sub(r"\n\+", " ", body[0]).split("\n")
+    # A cell's input may reach its state through a series resistor: follow it.
+    through = {}
+    for line in lines:
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[0][0].upper() == "X" and words[3].startswith("sky130_fd_pr__res_"):
+            ends = [word for word in words[1:3] if any(word in legs for legs in LEGS.values())]
+            if len(ends) != 1:
+                raise ValueError(f"{words[0]}: a resistor must join one ladder state to one cell input")
+            other = words[2] if ends[0] == words[1] else words[1]
+            if other in through:
+                raise ValueError(f"{words[0]}: {other} is reached by two resistors")
+            through[other] = ends[0]
     cells_in = np.zeros((len(STATES), 5))
     capacitance = np.zeros(len(STATES))
     index = {name: position for position, name in enumerate(STATES)}
@@ -157,7 +169,7 @@ def read_netlist(path):
             continue
         kind = words[0][0].upper()
         if kind == "X" and words[-1] == "gm_cell":
-            source, sign_in = _state_of(words[1], words[2])
+            source, sign_in = _state_of(through.get(words[1], words[1]), through.get(words[2], words[2]))
             target, sign_out = _state_of(words[3], words[4])
             if target == "input":
                 raise ValueError(f"{words[0]} drives the input")

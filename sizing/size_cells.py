@@ -26,9 +26,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # cell, instance, device, length, drain current (A), gm/ID (1/V), reason
 CHOICES = [
-    ("gm_cell", "XI4P", "nfet_01v8_lvt", 1.2, 40e-6, 20.0, "pair near weak inversion, gm several times the cell Gm"),
-    ("gm_cell", "XT4P", "nfet_01v8", 2.0, 40e-6, 19.0, "tail at low density for headroom"),
-    ("gm_cell", "XCT0", "nfet_01v8", 2.0, 2e-6, 19.0, "cmfb tail, the same in every band"),
+    ("gm_cell", "XI4P", "nfet_01v8_lvt", 1.2, 54e-6, 20.0, "pair near weak inversion, gm several times the cell Gm"),
+    ("gm_cell", "XT4P", "nfet_01v8", 2.0, 54e-6, 18.3, "tail at low density for headroom"),
+    ("gm_cell", "XCT0", "nfet_01v8", 2.0, 2e-6, 18.3, "cmfb tail, the same in every band"),
     ("integrator", "XMA1", "pfet_01v8_lvt", 2.0, 8e-6, 15.0, "near weak inversion, Gm scales with the band bias"),
     ("sfollow", "XM1", "nfet_03v3_nvt", 0.9, 100e-6, 16.0, "follower, low overdrive"),
     ("peak_cell", "XM1", "nfet_01v8_lvt", 0.5, 20e-6, 16.0, "fast amplifier pair"),

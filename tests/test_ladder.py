@@ -55,7 +55,7 @@ def test_netlist_rebuilds_the_prototype():
 
 def test_netlist_with_crossed_output_cell_is_caught(tmp_path):
     text = NETLIST.read_text()
-    crossed = text.replace("XD3   outn outp outp outn", "XD3   outp outn outp outn", 1)
+    crossed = text.replace("XRd3P  outn gd3p", "XRd3P  outp gd3p", 1).replace("XRd3N  outp gd3n", "XRd3N  outn gd3n", 1)
     assert crossed != text
     path = tmp_path / "ladder.spice"
     path.write_text(crossed)
@@ -82,3 +82,23 @@ def test_chain_bench_output_node_matches_the_ladder():
     drive = pattern.search((root / "benches" / "tuning_drive.spice").read_text())
     assert ladder and drive
     assert float(drive.group(1)) == float(ladder.group(1))
+
+
+def test_resistor_joining_two_states_fails(tmp_path):
+    text = NETLIST.read_text()
+    shorted = text.replace("XRa1P  inp ga1p", "XRa1P  inp n1p", 1)
+    assert shorted != text
+    path = tmp_path / "ladder.spice"
+    path.write_text(shorted)
+    with pytest.raises(ValueError):
+        ladder.read_netlist(path)
+
+
+def test_chain_bench_input_resistors_match_the_ladder():
+    root = Path(__file__).resolve().parent.parent
+    pattern = re.compile(r"^XR\w+\s+\S+\s+\S+\s+sky130_fd_pr__res_generic_po\s+W=([\d.]+)\s+L=([\d.]+)", re.MULTILINE)
+    ladder_sizes = set(pattern.findall((root / "netlist" / "ladder.spice").read_text()))
+    drive_sizes = pattern.findall((root / "benches" / "tuning_drive.spice").read_text())
+    assert len(ladder_sizes) == 1
+    assert len(drive_sizes) == 6
+    assert set(drive_sizes) == ladder_sizes

@@ -8,11 +8,11 @@ at its own target cutoff, and the loop holds the output's differential peak at
 19 times its differential valley, which puts the -3 dB point on the square
 wave's frequency.
 
-Every analog block is a schematic on the kit's devices, simulated with
-junction areas and estimated wire loads. The transconductor cell gm_cell is
-also drawn (layout/gm_cell.py) and signed off on its own in
-signoff/gm_cell.toml, while the ladder in signoff/filter.toml still simulates
-its schematic (section 2).
+The transconductor cell gm_cell is drawn (layout/gm_cell.py), signed off on
+its own in signoff/gm_cell.toml, and simulated from its extraction in all
+thirteen ladder positions and in every bench of signoff/filter.toml. Every
+other analog block is a schematic on the kit's devices, simulated with
+junction areas, and the ladder's nodes carry estimated wire loads.
 
 ## 1 Block diagram
 
@@ -139,11 +139,12 @@ closed loop at ss_cold, band 4, with 30 mismatch samples) and `make
 extracted` (the drawn cell's extraction with its fingers merged, for the
 ladder positions).
 
-The committed plot shows V_ctrl during power-up at tt, band 4 (the loop
-bench at tt, band 4, 27 C, on the schematics of commit 5b7f63f). The preset
-brings V_ctrl to about 1.17 V by 1.5 us, the loop settles at 1.211 V by 88
-clock cycles after the supply reaches 90%, and busy falls at 9.5 us, where
-the tuned cutoff is 17.728 MHz (+0.36%).
+The committed plot shows V_ctrl during power-up at tt, band 4 (`make tune`,
+the loop bench at tt, band 4, 27 C, on the circuits of the commit that
+added the plot, with the extracted gm_cell). The preset brings V_ctrl to
+about 1.17 V by 1.6 us, the loop settles at 1.182 V within 59 clock cycles
+after the supply reaches 90%, and busy falls at 9.47 us, where the tuned
+cutoff is 17.703 MHz (+0.22%).
 
 ![V_ctrl at tt, band 4](doc/vctrl_tt_band4.png)
 
