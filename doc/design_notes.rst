@@ -339,8 +339,8 @@ slow state in the new detector cells' read at the low bands and the fixed
 ==============================
 
 layout/gm_cell.py draws gm_cell in four rows (loads with the p-side CMFB,
-input pairs with the degeneration and n-side CMFB devices, tails, bias), 181.9
-by 73.8 um. The input pairs of segments 2 to 4 are ABBA in two mirrored
+input pairs with the degeneration and n-side CMFB devices, tails, bias); the
+first drawing was 181.9 by 73.8 um. The input pairs of segments 2 to 4 are ABBA in two mirrored
 halves with a shared centroid, and the tails and loads are ABBA islands, with
 dummies at the ends of the pair and tail rows. Segments 0 and 1 are single
 devices of two fingers each, drawn opposite ways round, so both outputs get
@@ -378,7 +378,11 @@ carry 6.75 uA a unit in place of 5 (the tail diode XB4 narrowed from 8 to
 degeneration device widened by 1.35 to keep its overdrive), so gm at band 4
 is 168.75 uS, and sizing/ladder.py recomputed the node capacitors from the
 extracted cells' share at tt, band 4 (2328, 2294, 2193 and 1698 fF on
-nodes 1 to 4). The redrawn cell still ends in SIGNOFF PASS in
+nodes 1 to 4). The redraw also moved the load row to the right-hand end,
+next to its capacitors, and spaced the output tracks 0.4 um further from
+their neighbours, to keep the output nodes' wiring short and uncoupled; that
+change's own share of the capacitance was not measured. The cell is now 181.9
+by 74.9 um. The redrawn cell still ends in SIGNOFF PASS in
 signoff/gm_cell.toml, and signoff/filter.toml now simulates the extraction,
 with fingers merged, in every ladder position and every bench.
 
@@ -519,7 +523,10 @@ crossings entry of signoff/pending carries their figures. On the same
 circuits as the development sign-off run, the loop at ss with the passives
 low read 0.97 dB of ripple and settled in 233 cycles at band 2 (tuned
 cutoff +0.49%), and at ff with the passives high it read 0.82 dB at band 2
-and 0.92 dB at band 4 (tuned cutoff -2.94% and +0.34%, HD3 -46.8 dBc).
+and 0.92 dB at band 4 (tuned cutoff -2.94% and +0.34%, HD3 -46.8 dBc). The
+run at ss with the passives low, band 4 had not finished after the bench's
+30 minutes, while it shared the machine with a CI run; why it ran so long
+was not looked into.
 
 9 Simulation time
 =================
@@ -547,8 +554,17 @@ per-run cost has not doubled since the first cut: the CI run is long
 because it holds 25 loop runs (now 27, with the crossing rows) of 8 to 15
 minutes each, eight at a time, and 90 mismatch samples. A shorter tuning
 phase at band 2 (384 clock cycles in place of 512) would save about a
-quarter of those runs only once settling stays under 200 cycles there. The
-aim of 30 minutes is not met.
+quarter of those runs only once settling stays under 200 cycles there.
+
+In a fresh clone of commit 145852b on 8 cores, `.ci/run` took 36 minutes 7
+seconds, of which the spec check of signoff/filter.toml took 2041 seconds
+and signoff/gm_cell.toml about 1.5 minutes. It holds 27 closed-loop runs
+(the two more are the crossing at ff, 1.62 V, 85 C), now with the extracted
+cell in every ladder position. The merged extraction has 59 devices
+against the schematic's 57, plus 285 wiring capacitors, and a lone loop run
+at tt, band 4 took about 6 minutes; why the whole run got shorter than that
+of commit 5b7f63f (loop runs of 8 to 15 minutes eight at a time) was not
+analysed. The aim of 30 minutes is still not met.
 
 The time step was checked once outside CI at tt, band 4: the loop bench's
 tuning phase, run to 10 us with TMAX of 20 us and again with TMAX of 1 ns,
