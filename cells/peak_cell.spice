@@ -21,9 +21,8 @@ XM4   x     d2    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  W=8     L=0.5   nf=2  
 * offset store
 * The sink draws 10 uA more from x than the mirror gives, and XMA supplies
 * it. XMA is a diode during reset, so its held gate cancels the offset of
-* the pair and mirror. A gate that floats at the operating point rises to
-* vdd through junction leakage, which leaves XMA off and costs only the
-* sink's 10 uA of imbalance until the first reset.
+* the pair and mirror. Before the first reset the store holds whatever
+* leakage left on it; the first reset sets it.
 XTA   x     vbn   vss   vss  sky130_fd_pr__nfet_01v8      W=4     L=2     nf=1  as=1.16  ad=1.16  ps=8.58   pd=8.58   $ 10 uA, about four sigma of the pair's offset current
 XMA   x     za    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  W=2.5   L=0.5   nf=1  as=0.73  ad=0.73  ps=5.58   pd=5.58   $ above the diode's density, so the charger idles lower at balance
 XCA   za    vdd   sky130_fd_pr__cap_mim_m3_1  W=7  L=7                                                                $ 0.1 pF, settles within a reset at band 4
