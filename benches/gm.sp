@@ -26,7 +26,8 @@ Venb3  enb3   0      {band >= 3 ? 0 : vdd}
 Venb4  enb4   0      {band >= 4 ? 0 : vdd}
 
 Vctrl  vctrl  0      1.0
-Vgnom  gnomv  0      {7.8125 * pow(2, band)}
+* nominal Gm in uS, the ladder sizing's 168.75 uS at band 4, halved for each band below
+Vgnom  gnomv  0      {10.546875 * pow(2, band)}
 Vfc    fcv    0      {1.104 * pow(2, band)}
 
 *----------------------------------------------------------------
@@ -39,7 +40,8 @@ XL     vcm    vcm    lp    ln    vctrl  ref   en0 en1 en2 en3 en4 enb0 enb1 enb2
 Iinjp  0      lp     0  ac 0
 Iinjn  0      ln     0  ac 0
 
-* node capacitance, 1.682 units of 1.245 pF
+* node capacitance, 2.07 pF of MIM; the ladder's node 1 holds 2.83 pF
+* at band 4, most of it in its cells, so this node only approaches it
 XCL    lp     ln     sky130_fd_pr__cap_mim_m3_1 W=32 L=32
 * estimated wire load
 Cwlp   lp     0      20f

@@ -25,7 +25,8 @@ Venb3  enb3   0      {band >= 3 ? 0 : vdd}
 Venb4  enb4   0      {band >= 4 ? 0 : vdd}
 
 Vctrl  vctrl  0      1.0
-Vgnom  gnomv  0      {7.8125 * pow(2, band)}
+* nominal Gm in uS, the ladder sizing's 168.75 uS at band 4, halved for each band below
+Vgnom  gnomv  0      {10.546875 * pow(2, band)}
 
 *----------------------------------------------------------------
 * Cell with outputs held together, common mode free

@@ -88,12 +88,22 @@ def cutoff(freq, magnitude, drop_db=3.0):
 
 
 def ripple(freq, magnitude, fc, edge=0.9, start=1e3):
-    """Peak-to-peak gain in dB from start to edge times the cutoff."""
+    """Peak-to-peak gain in dB from start to edge times the cutoff.
+
+    The gain at both ends of the band is interpolated (log frequency), so the
+    figure does not depend on how near the last point of the grid falls to
+    the band's edge, where the response may already be falling.
+    """
     freq, level = _series(freq, gain_db(magnitude))
-    inside = (freq >= start) & (freq <= edge * fc)
+    stop = edge * fc
+    if not freq[0] <= start < stop <= freq[-1]:
+        raise MeasureError(f"the band {start:g} to {stop:g} Hz is outside the data ({freq[0]:g} to {freq[-1]:g} Hz)")
+    inside = (freq >= start) & (freq <= stop)
     if np.count_nonzero(inside) < 3:
         raise MeasureError("fewer than three points in the passband")
-    return float(level[inside].max() - level[inside].min())
+    ends = np.interp(np.log10([start, stop]), np.log10(freq), level)
+    band = np.concatenate([level[inside], ends])
+    return float(band.max() - band.min())
 
 
 def magnitude_at(freq, magnitude, frequency):

@@ -7,12 +7,14 @@
 + sel_p selb_p sel_v selb_v vbn ibint vint vdd vss
 
 * reset levels
-* Each cell is reset to a level of its own group and leg, made here from
-* the supply as vcm is, because the charge that each reset moves would
-* disturb vcm and the square wave's levels. Group P resets at vcm +- vdd/18,
-* about 25 mV short of its extremes, and group V at vcm +- vdd/36, about
-* 40 mV beyond them. Both lie near the input at the end of the reset, so
-* the charger has little to catch up.
+* Each cell is reset to a level made here from the supply as vcm is,
+* because the charge that each reset moves would disturb vcm and the
+* square wave's levels. Group P resets both its cells to vcm itself, which
+* lies below the peak it reads on outp and above the valley on outn in
+* every case, so the held extreme is always the output's own; its two cells
+* reset together and move the level in opposite directions. Group V resets
+* at vcm +- vdd/36, about 40 mV beyond the extremes it reads, near the input
+* at the end of the reset, so the charger has little to catch up.
 XL1   vdd    d1     vss  sky130_fd_pr__res_high_po  w=1  l=5.8   $ 2.3 kOhm units, all alike so the taps divide exactly, 22 uA
 XL2   d1     d2     vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL3   d2     d3     vss  sky130_fd_pr__res_high_po  w=1  l=5.8
@@ -28,12 +30,12 @@ XL12  d11    d12    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL13  d12    d13    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL14  d13    d14    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL15  d14    d15    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
-XL16  d15    lvl_pp vss  sky130_fd_pr__res_high_po  w=1  l=5.8
-XL17  lvl_pp lvl_vp vss  sky130_fd_pr__res_high_po  w=1  l=5.8
-XL18  lvl_vp d18    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
-XL19  d18    lvl_vn vss  sky130_fd_pr__res_high_po  w=1  l=5.8
-XL20  lvl_vn lvl_pn vss  sky130_fd_pr__res_high_po  w=1  l=5.8
-XL21  lvl_pn d21    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
+XL16  d15    d16    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
+XL17  d16    lvl_vp vss  sky130_fd_pr__res_high_po  w=1  l=5.8
+XL18  lvl_vp lvl_p  vss  sky130_fd_pr__res_high_po  w=1  l=5.8
+XL19  lvl_p  lvl_vn vss  sky130_fd_pr__res_high_po  w=1  l=5.8
+XL20  lvl_vn d20    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
+XL21  d20    d21    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL22  d21    d22    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL23  d22    d23    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL24  d23    d24    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
@@ -49,14 +51,13 @@ XL33  d32    d33    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL34  d33    d34    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL35  d34    d35    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
 XL36  d35    vss    vss  sky130_fd_pr__res_high_po  w=1  l=5.8
-XCL1  lvl_pp vss     sky130_fd_pr__cap_mim_m3_1  W=22.4  L=22.4   $ 1 pF, each reset moves a level by 10 to 20 mV, which needs no precision
+XCL1  lvl_p  vss     sky130_fd_pr__cap_mim_m3_1  W=22.4  L=22.4   $ 1 pF, each reset moves a level by 10 to 20 mV, which needs no precision
 XCL2  lvl_vp vss     sky130_fd_pr__cap_mim_m3_1  W=22.4  L=22.4
 XCL3  lvl_vn vss     sky130_fd_pr__cap_mim_m3_1  W=22.4  L=22.4
-XCL4  lvl_pn vss     sky130_fd_pr__cap_mim_m3_1  W=22.4  L=22.4
 
 * group P, differential peak
-XPP  outp  peak_p    rst_pa rstb_pa rst_pb rstb_pb sel_p selb_p lvl_pp vbn vdd vss  peak_detector
-XPN  outn  valley_n  rst_pa rstb_pa rst_pb rstb_pb sel_p selb_p lvl_pn vbn vdd vss  valley_detector
+XPP  outp  peak_p    rst_pa rstb_pa rst_pb rstb_pb sel_p selb_p lvl_p  vbn vdd vss  peak_detector
+XPN  outn  valley_n  rst_pa rstb_pa rst_pb rstb_pb sel_p selb_p lvl_p  vbn vdd vss  valley_detector
 
 * group V, differential valley
 XVP  outp  valley_p  rst_va rstb_va rst_vb rstb_vb sel_v selb_v lvl_vp vbn vdd vss  valley_detector

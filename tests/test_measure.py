@@ -51,6 +51,25 @@ def test_ripple_sign_is_peak_to_peak():
     assert measure.ripple(freq, dip, fc=5e6) == pytest.approx(0.7, abs=0.01)
 
 
+def test_ripple_reads_the_band_edge_between_grid_points():
+    # On a grid of 10 points a decade the gain is flat up to 10**-0.1 fc and
+    # falls as a straight line in log frequency to -2 dB at fc, so at 0.9 fc
+    # it reads -2 * log10(0.9 / 10**-0.1) / 0.1 = -1.085 dB. The last grid
+    # point inside the band lies at 0.794 fc, where the gain is still flat.
+    fc = 1e6
+    freq = np.logspace(3, 7, 41)
+    slope = np.clip(np.log10(freq / fc) / 0.1 + 1, 0, None)
+    gain = 10 ** (-2.0 * slope / 20)
+    expected = 2.0 * (math.log10(0.9) + 0.1) / 0.1
+    assert measure.ripple(freq, gain, fc=fc) == pytest.approx(expected, abs=0.01)
+
+
+def test_ripple_band_outside_the_data_fails():
+    freq = np.logspace(4, 7, 301)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(freq, np.ones_like(freq), fc=5e6)
+
+
 def butterworth4(fc, freq):
     return 1 / np.sqrt(1 + (freq / fc) ** 8)
 
