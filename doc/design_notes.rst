@@ -631,3 +631,183 @@ the last 16 tuning periods (loop_stability_typ, limit 0.5%), where it
 settles in 48 and 236 cycles. Which of the three changes shortened the tail
 was not isolated, and the idle sources are still left floating, so
 loop_stability_typ stands in signoff/pending with these figures.
+
+11 Ripple, the cell benches' nominal and the Monte Carlo run
+=============================================================
+
+**The ripple measure under-read the band's edge.** The ripple is the
+peak-to-peak gain from 1 kHz to 0.9 fc. benches/measure.py took the points
+of the .ac grid (100 a decade) inside that band, so the gain at 0.9 fc
+itself was never read, and where the response already falls there, the
+figure depended on how near the last grid point lay. A normal-mode .ac of
+the whole filter at the V_ctrl held in the CI run of commit 145852b, on a
+grid of 200 a decade, read 0.928 dB at ff, 1.62 V, 85 C, band 2, where the
+run had printed 0.747 dB for the same load. The measure now interpolates
+the gain at both ends of the band, with a test whose flat-then-falling
+response the old measure read as 0 dB. Recomputed on the .ac files of that
+CI run, the locked ripple row, which judges bands 2 and 4 with nominal
+capacitors, fails at band 2 (0.84 dB at tt and ff_hot, 0.80 at ss_cold)
+and holds at band 4 (0.54 to 0.80 dB); with the capacitors at either end,
+which no row judges, band 4 reaches 1.14 dB at ss_cold with 1.2 and 1.10 dB
+at ff_hot with 0.8, and the three crossing rows fail (0.86 to 0.95 dB). The
+CI run of commit a1cecec, the first with the new measure, gave the same
+figures (ripple 0.52 to 0.84 dB). The response shapes
+differ between these: with the capacitors at 1.2 the second peak stands
+0.75 to 1.14 dB above the DC gain (the ideal is 0.51), with 0.8 it falls to
+-0.06 to -0.35 dB and the edge droops, and at band 2 the edge droops at
+every corner.
+
+**Cause.** Development decks of the whole filter in normal mode (the CI
+run's deck, V_ctrl forced through 1 kOhm, .ac at 200 points a decade)
+separate the capacitors from the lock point. At tt, band 4 the ripple with
+the capacitors at 1.0 and V_ctrl at the value locked with 1.2 (1.212 V) is
+0.78 dB, and at the value locked with 0.8 (1.154 V) 0.80 dB, against 0.52
+dB at its own lock: the shape follows V_ctrl, not the capacitors. The gm
+bench's antisymmetric phase of the bare extracted cell at tt, band 4 reads
+-3.56, -1.92, -1.32, -0.79 and -0.25 degrees (lead) at V_ctrl 1.10, 1.154,
+1.182, 1.212 and 1.25 V. The source nodes' capacitance across the
+degeneration device gives a lead of about omega Cs / (2 Gm), about 7
+degrees gross at the nominal gm, which the pair's gate-source lag and the
+cells' input resistors offset at one lock point only. A larger capacitor
+needs a larger Gm, which halves that lead's change per step; the spread of
+the capacitors moves the lock gm by about +-8% and the net phase by about
++-0.6 degree, enough to move the ripple by +-0.3 dB. With every wiring
+capacitor of the source nodes removed from the extraction, the change of
+phase from 1.12 to 1.24 V fell from 2.48 to 1.90 degrees, so the devices'
+own junctions and overlaps carry three quarters of it, and the layout
+alone cannot close the row. At band 2 the lead and the input resistors'
+lag both shrink with frequency while the cell's loss (gout / Gm, 0.57% at
+tt) does not, so the edge droops.
+
+Four attempts were recorded, each on development decks of the whole
+filter at the V_ctrl held in up to 21 CI runs of commit 145852b (tt in bands 0,
+1, 2 and 4 with the capacitors at 1.0, tt bands 2 and 4 at 0.8, tt band 4
+at 1.2, ss_cold band 2 at 0.8, ss_cold band 4 at 1.2, ff_hot band 2 at 0.8
+and 1.2, ff_hot band 4 at 0.8, and the three crossings of the project
+rows):
+
+1. A stronger negative-resistance load: the cross pair widened from 6.9 to
+   7.2, 7.5 and 7.8 um in the extraction. Band 2 improved (ff, 0 C: 0.94 to
+   0.90, 0.86 and 0.81 dB; tt: 0.83 to 0.80, 0.76 and 0.72 dB), but the
+   peaking cases grew (ss_cold band 4 at 1.2: 1.14 to 1.16, 1.19 and
+   1.23 dB), and ff_hot band 4 at 0.8 stayed at 1.00 dB or more. The worst
+   case over the 15 decks stayed above 1.0 dB.
+2. The cross pair at 7.5 um with the cells' input resistors at 400 and
+   500 Ohm. The worst case read 1.10 dB (ff_hot band 4 at 0.8) with 400
+   Ohm and 1.38 dB (ss_cold band 4 at 1.2) with 500 Ohm.
+3. Capacitors from each segment's source nodes to its own drain (40, 80
+   and 120 fF for segment 4, in proportion for the others), to add a lag
+   in proportion to the degeneration resistance. In the gm bench at tt,
+   band 4 they shifted the antisymmetric phase by a constant (+0.17, +0.35
+   and +0.52 degrees at 1.182 V) and left its change with V_ctrl as it
+   was, because a passive path between a cell's ports is reciprocal and
+   cancels between a gyrator's two cells; they were not tried in the
+   ladder.
+
+4. Band-switched input resistors: each cell input through 390, 250 and
+   460 Ohm of poly in series, the last two shorted at band 4 and the last
+   at band 3 by NMOS switches (W = 40, L = 0.15 um) on the segment enables,
+   so that band 4 keeps about 450 Ohm, band 3 about 700 and bands 0 to 2
+   1100. A sweep of a single resistor had found 1100 Ohm best at band 2
+   (0.47 to 0.73 dB over twelve band-2 decks against 0.68 to 0.94) and 700
+   at band 3 (0.54 against 0.76 dB). With the switches, bands 0 to 3 read
+   0.47 to 0.72 dB, but at band 4 the 26 switches' gate capacitance loaded
+   the nodes: the cutoff fell 5.7% at the same V_ctrl, and ss_cold, band 4
+   with the capacitors at 1.2 rose to 1.46 dB. Keeping it would need the
+   node capacitors resized with the switches in place and smaller switches
+   whose resistance spreads less between corners.
+
+None was kept. The ripple rows (the locked ripple and the three crossing
+rows) stand in signoff/pending. Closing them needs a cell whose lead does
+not follow its degeneration, for example tails of less drain capacitance
+under a cascode, or a degeneration that is not a single triode device; the
+section 7 sweep of the input resistors was made with the old measure.
+
+**The cell benches held the first cut's gm.** benches/gm.sp and
+benches/gm_offset.sp took the nominal gm as 125 uS at band 4, the first
+cut's value, after the redraw raised it to 168.75 uS. Every figure that
+they read at or around the nominal gm (compression at 0.8 and 1.2 times,
+tuning range, phase error, output conductance, offset) was taken at the
+wrong lock point. Both now take the sizing's value, and a test ties them to
+GM_BAND4 in sizing/ladder.py. The gm bench at the three corners, bands 0
+and 4 (`signoff sim signoff/filter.toml gm`), now reads k from -1.09 per
+V^2 (ff_hot, band 0, at 0.8 times) to +0.44, against -2.43 before; a net
+phase error of -2.16 to +0.44 degrees, against -4.97 to +0.35; and a
+tuning range of 1.49 to 1.65 times, against 2.01 to 2.23, below the 1.8
+of the plan (frisk-gyrator architecture, section 3). The loop still locks in every CI
+case: with the capacitors at 1.2 at ss_cold, band 4 it held V_ctrl at
+1.13 V, near the gm bench's 1.2 times point (1.14 V). gm_tuning_range is
+now listed in signoff/pending. The common-mode margin and the output
+conductance rows still hold (50.9 degrees and 0.099 uS at least).
+
+**Offset of the cell.** At the right nominal the extracted cell's offset
+is 2.69 mV sigma at ss_cold, band 4 (gm_offset bench, 30 samples), against
+3.59 mV at 125 uS. Two more attempts were made on copies of the extraction
+(the first was the long loads of section 1, note 13): the loads at twice
+the area (W = 43.8, L = 2.83 um) read 2.05 mV, and at four times (W = 62,
+L = 4 um) 1.65 mV, with the common-mode margin at 74.9 and 65.3 degrees.
+From the three figures the loads carry 2.46 mV of the 2.69 and the rest of
+the cell 1.08 mV, so the row needs loads of about eight times the area, or
+degenerated loads. gm_offset_mismatch stays in signoff/pending.
+
+**Monte Carlo run.** `make montecarlo` ran the closed loop at ss_cold,
+band 4 with 30 mismatch samples on the circuits of commit 1d4ba41. 28
+samples tuned to -0.31 to +3.08% (mean +1.73%, sigma 0.96%, |mean| + 3
+sigma 4.62% against 5%). Sample 16 locked at V_ctrl 0.66 V with the cutoff
+96.9% low, and sample 24 had not finished after 30 minutes, so the row is
+not met. A development rerun of sample 16 with the tuning nodes saved
+showed the sequence. In every ss_cold, band 4 run, nominal ones included,
+the ladder's output common mode swings between about 0.3 and 1.0 V from
+1.6 us to about 3.2 us, across the end of the preset (2.3 us), and the
+detectors then read nothing of the filter. In sample 16 the swing lasted
+to 4.4 us, the integrator drove V_ctrl from 0.94 to 0.73 V meanwhile, and
+below about 0.8 V the cell's gm is near its output conductance, so the
+ladder's DC gain and the tuning wave at its output collapse (1 to 5 mV of
+differential at 8 us). The detectors' offsets then decide, and the loop
+held V_ctrl down. The swing does not appear at tt or ff_hot. A second
+development rerun of the nominal ss_cold, band 4 case, with every ladder
+node and every cell's vcmfb saved, showed how it starts: the input's
+common mode stays at 0.76 to 0.82 V throughout, but as the preset carries
+V_ctrl past about 0.8 V (0.95 us) every ladder node's common mode falls to
+0.25 to 0.5 V while each cell's vcmfb falls from 1.13 to about 0.6 V, so
+the loads are driven harder and still do not hold the nodes; from 1.55 us
+the nodes' common modes swing by up to 1 V, and at 3.2 us, with V_ctrl
+near 0.91 V, all return to vcm within 10 mV. Its cause is not yet found.
+The start-up bench ramps V_ctrl with the supply to 1.07 V and does not
+show it; a case that ramps V_ctrl through 0.8 V after the supply would.
+
+A third rerun saved the cell's bias nodes. The tail line vbt of each cell
+rose from 0.16 V at 0.3 us to 0.64 V only at 1.8 us: the 2.5 uA of XB3
+charged about 8.5 pF of tail gates (512 um of W at L = 2 um a cell), so
+the tails' current, and with it the supply current (1.8 to 3.2 mA), ramped
+up for 1.5 us after the supply was up. The common-mode loops draw their own
+tails from vbt too, so they were starved while the pairs' tails grew, and
+the nodes' common mode fell and then rang as the loops slewed. With XB3 at
+four times XB2 (10 uA) and XB4 four times wider (the same current density
+as a tail unit), vbt reached 0.61 V by 0.5 us in a rerun of the same case
+on a copy of the extraction: the common mode still dipped, from 0.5 to
+1.5 us, but was back within 10 mV of vcm by 1.7 us, 0.6 us before tuning
+begins, and V_ctrl rose smoothly to its lock. The change costs 7.5 uA a
+cell, about 0.18 mW at 1.8 V in all. It was drawn (layout/gm_cell.py: XB3
+and XB4 of four fingers each, the cell's size unchanged) and kept;
+`signoff run signoff/gm_cell.toml` ends in SIGNOFF PASS with it. In a loop
+run on the drawn cell at ss_cold, band 4 (`signoff sim`), the output's
+common mode still swung between 0.26 and 1.13 V, but only until 2.3 us,
+against 3.2 us before, just before tuning begins at 2.34 us; the loop
+settled in 113 cycles against 177 and tuned to +2.11%. At tt, band 4 the
+power while tuning rose from 7.69 to 7.85 mW (limit 8) and the cutoff
+stayed at +0.23%. The start-up bench's slow ramp at ff_hot, band 4 now
+reads 4.59 us against 2.23 us (limit 5). The common-mode loops' large-signal
+recovery itself is not yet mended, so the swing stays listed in
+signoff/pending. The Monte Carlo run above was made before this change.
+
+The same rerun showed that group P's cells read their reset level, not
+the output: at ss_cold their levels, vcm +- vdd/18 (+-90 mV), lay above
+the output's extremes at lock (+-78 mV), so peak_p held 0.900 to 0.905 V
+while outp peaked at 0.885 V. Group P now resets both its cells to vcm.
+Loop runs at tt, band 4, ss_cold, band 4 with the capacitors at 1.2 and
+ff_hot, band 2 at 0.8 locked within 0.07% of their CI figures (+0.22,
++2.50 and -3.46%), so the old floor did not set the lock in the nominal
+runs, but it removes a floor that a smaller output would have locked to.
+Sample 16 rerun with the new level locked low as before, because the
+common-mode swing, not the floor, drove it there.

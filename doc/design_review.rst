@@ -207,12 +207,15 @@ the following table. A row still unmet names its entry in signoff/pending.
        the loop locks a kicked waveform (tuned_cutoff_typ -4.27% at band 0,
        +0.26% at band 4).
      - Serious
-     - Each cell is reset to a level of its own, never to the input: cells on
-       outp to vcm + vdd/18 (group P) or vcm + vdd/36 (group V), cells on outn
-       to the mirror levels, from a 36-unit res_high_po divider in the tuning
-       netlist with 1 pF on each tap. The peak cell's port list gains lvl.
-       A development deck at tt, band 4 found the output node within 0.83 mV
-       of its waveform with no resets at all.
+     - Each cell is reset to a level of its own, never to the input, from a
+       36-unit res_high_po divider in the tuning netlist with 1 pF on each
+       tap: group V's cells to vcm +- vdd/36, beyond the valleys they read,
+       and both of group P's cells to vcm, below the extremes they read. The
+       peak cell's port list gains lvl. A development deck at tt, band 4
+       found the output node within 0.83 mV of its waveform with no resets
+       at all. Group P first reset to vcm +- vdd/18, which at ss_cold lay
+       above the output's peak, so its cells held their reset level (design
+       notes, section 11).
      - Project rows tuning_mode_error and tuning_mode_error_typ (the loop's
        fundamental over DC against 4/pi |H(f0)|/H(0) of the same run's .ac,
        within +-2% of cutoff); tuned_cutoff_typ.
