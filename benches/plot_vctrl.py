@@ -43,7 +43,8 @@ def main(argv=None):
     twin = axis.twinx()
     twin.plot(time[shown] * 1e6, data["v(busy)"][shown], color="tab:gray", linewidth=0.8, label="busy")
     twin.set_ylabel("busy (V)")
-    axis.set_title(f"Closed-loop tuning ({found[0].parent.name})")
+    # The run's folder names every setting, so it takes a line of its own.
+    axis.set_title(f"Closed-loop tuning\n{found[0].parent.name}", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(args.png)

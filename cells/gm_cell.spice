@@ -7,8 +7,8 @@
 * local tail bias
 XB1    pb       vbn       vss     vss  sky130_fd_pr__nfet_01v8       W=1      L=2     nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ 2.5 uA copy of vbn
 XB2    pb       pb        vdd     vdd  sky130_fd_pr__pfet_01v8_lvt   W=2      L=2     nf=1  as=0.58    ad=0.58    ps=4.58    pd=4.58    $ lvt, low drop at ss_cold
-XB3    vbt      pb        vdd     vdd  sky130_fd_pr__pfet_01v8_lvt   W=8      L=2     nf=4  as=1.74    ad=1.16    ps=13.7    pd=9.16    $ four times XB2, 10 uA, charges the tails' 8.5 pF of gate in about 0.4 us
-XB4    vbt      vbt       vss     vss  sky130_fd_pr__nfet_01v8       W=23.72  L=2     nf=4  as=5.16    ad=3.44    ps=37.3    pd=24.9    $ a tail unit's density, 6.75 uA a unit
+XB3    vbt      pb        vdd     vdd  sky130_fd_pr__pfet_01v8_lvt   W=2      L=2     nf=1  as=0.58    ad=0.58    ps=4.58    pd=4.58    $ unity mirror of XB2
+XB4    vbt      vbt       vss     vss  sky130_fd_pr__nfet_01v8       W=5.93   L=2     nf=1  as=1.72    ad=1.72    ps=12.44   pd=12.44   $ narrower than a tail unit, 6.75 uA a unit
 
 * segment 0, 1 unit
 XI0P   outn     inp       sp0     vss  sky130_fd_pr__nfet_01v8_lvt   W=21.2   L=1.2   nf=2  as=6.15    ad=3.07    ps=43.6    pd=21.8    $ long, its Cgs lag offsets the source-node lead

@@ -566,6 +566,15 @@ at tt, band 4 took about 6 minutes; why the whole run got shorter than that
 of commit 5b7f63f (loop runs of 8 to 15 minutes eight at a time) was not
 analysed. The aim of 30 minutes is still not met.
 
+In a fresh clone of commit a1cecec on 8 cores, `.ci/run` took 35 minutes
+49 seconds, of which the spec check of signoff/filter.toml took 2022
+seconds; a single-thread development run shared the machine for its last
+four minutes. The spec check's runs add up to about 14,200 core-seconds
+(27 loop runs 10,500, the 60 offset samples 2,400), so eight cores need at
+least 30 minutes for it even when perfectly packed, and the aim of 30
+minutes for the whole of CI is still not met. The README gives the time
+of the last CI run.
+
 The time step was checked once outside CI at tt, band 4: the loop bench's
 tuning phase, run to 10 us with TMAX of 20 us and again with TMAX of 1 ns,
 froze V_ctrl at 1124.1 mV and 1123.5 mV (16,332 and 22,021 timepoints). The
@@ -788,18 +797,22 @@ as a tail unit), vbt reached 0.61 V by 0.5 us in a rerun of the same case
 on a copy of the extraction: the common mode still dipped, from 0.5 to
 1.5 us, but was back within 10 mV of vcm by 1.7 us, 0.6 us before tuning
 begins, and V_ctrl rose smoothly to its lock. The change costs 7.5 uA a
-cell, about 0.18 mW at 1.8 V in all. It was drawn (layout/gm_cell.py: XB3
-and XB4 of four fingers each, the cell's size unchanged) and kept;
-`signoff run signoff/gm_cell.toml` ends in SIGNOFF PASS with it. In a loop
-run on the drawn cell at ss_cold, band 4 (`signoff sim`), the output's
+cell, about 0.16 mW at 1.8 V in all. It was drawn (layout/gm_cell.py: XB3
+and XB4 of four fingers each, the cell's size unchanged), and
+`signoff run signoff/gm_cell.toml` ended in SIGNOFF PASS with it. In a loop
+run on the drawn cell at ss_cold, band 4 (`signoff sim`) the output's
 common mode still swung between 0.26 and 1.13 V, but only until 2.3 us,
-against 3.2 us before, just before tuning begins at 2.34 us; the loop
-settled in 113 cycles against 177 and tuned to +2.11%. At tt, band 4 the
-power while tuning rose from 7.69 to 7.85 mW (limit 8) and the cutoff
-stayed at +0.23%. The start-up bench's slow ramp at ff_hot, band 4 now
-reads 4.59 us against 2.23 us (limit 5). The common-mode loops' large-signal
-recovery itself is not yet mended, so the swing stays listed in
-signoff/pending. The Monte Carlo run above was made before this change.
+against 3.2 us before, and the loop settled in 113 cycles against 177. The
+CI run of that commit (0b029cf), however, failed the locked settle row at
+tt, band 2 (202 cycles against 200, 55 before), and the start-up bench's
+slow ramp at ff_hot, band 4 read 4.59 us against 2.23 (limit 5); power rose
+from 7.69 to 7.85 mW. Why band 2 at tt settled more slowly was not
+analysed in the time left, so the change was taken back, and the cells are
+those of commit a1cecec. The swing stays listed in signoff/pending. A
+second Monte Carlo run, on the changed cells, was stopped when the change
+was taken back; 17 of its 30 samples had finished, all locked, settling in
+107 to 187 cycles with the tuned cutoff from -0.58 to +3.48%, and samples 16
+and 24 had not yet run.
 
 The same rerun showed that group P's cells read their reset level, not
 the output: at ss_cold their levels, vcm +- vdd/18 (+-90 mV), lay above

@@ -21,8 +21,8 @@ DEVICES = {
     # name    drain    gate        source   model  W       L      nf
     "XB1":  ("pb",    "vbn",      "vss",   "n",   1,      2,     1),
     "XB2":  ("pb",    "pb",       "vdd",   "pl",  2,      2,     1),
-    "XB3":  ("vbt",   "pb",       "vdd",   "pl",  8,      2,     4),
-    "XB4":  ("vbt",   "vbt",      "vss",   "n",   23.72,  2,     4),
+    "XB3":  ("vbt",   "pb",       "vdd",   "pl",  2,      2,     1),
+    "XB4":  ("vbt",   "vbt",      "vss",   "n",   5.93,   2,     1),
     "XI0P": ("outn",  "inp",      "sp0",   "nl",  21.2,   1.2,   2),
     "XI0N": ("outp",  "inn",      "sn0",   "nl",  21.2,   1.2,   2),
     "XT0P": ("sp0",   "vbt",      "vss",   "n",   16,     2,     2),
@@ -144,7 +144,7 @@ SOURCES = {f"s{side}{segment}" for side in "pn" for segment in range(5)}
 # two tracks of each source node face each other across one channel.
 ROWS = [
     {"name": "load", "kind": "p", "up": set(),
-     "islands": [("pb", ["XB2", "XB3", "XB3", "XB3", "XB3"]), ("cp", ["XCPT"]), ("cx", ["XCD", "XCM"]), ("vdd", ["XY"]),
+     "islands": [("pb", ["XB2", "XB3"]), ("cp", ["XCPT"]), ("cx", ["XCD", "XCM"]), ("vdd", ["XY"]),
                  ("outp", ["XNXP", "XNXN"]), *halves("XLP", "XLN"), ("outp", ["XNDP", "XNDN"]),
                  ("cp", ["XCP1", "XCP2"]), ("vss", ["XCP3"])]},
     {"name": "pair", "kind": "n", "up": {"outp", "outn"}, "sources": ("down", "n"),
@@ -155,7 +155,7 @@ ROWS = [
      "islands": [dummy("XT4P"), *tail(4), *tail(3), *tail(2), *tail(1), *tail(0), dummy("XT0N")]},
     {"name": "bias", "kind": "n", "up": set(),
      "islands": [("vbt", ["XS4", "XO4"]), ("vbt", ["XS3", "XO3"]), ("vbt", ["XS2", "XO2"]),
-                 ("vbt", ["XS1", "XO1"]), ("cn", ["XCT0"]), ("cx", ["XCB"]), ("vss", ["XB4"] * 4),
+                 ("vbt", ["XS1", "XO1"]), ("cn", ["XCT0"]), ("cx", ["XCB"]), ("vbt", ["XB4"]),
                  ("pb", ["XB1"])]},
 ]
 

@@ -60,21 +60,16 @@ def netlist_width(cell, instance, root=ROOT):
 def gm_cell_current(instance, root=ROOT):
     """Band-4 drain current of a gm_cell device, from the netlist's mirror ratios.
 
-    ibias enters bias_gen's diode XN, the cell copies it through XB1 and the
-    PMOS mirror XB2-XB3 (scaled by their widths) into its diode XB4, and every
-    tail on vbt (or on a segment's switched copy of it) scales that by its width.
-    Devices of one length only.
+    ibias enters bias_gen's diode XN, the cell copies it through XB1 and the unity
+    PMOS mirror into its diode XB4, and every tail on vbt (or on a segment's
+    switched copy of it) scales that by its width. Devices of one length only.
     An input device carries the current of the tail on its source.
     """
     root = Path(root)
     reference = _instance((root / "cells" / "bias_gen.spice").read_text(), "XN", "bias_gen")
     cell = (root / "cells" / "gm_cell.spice").read_text()
     copy, diode = _instance(cell, "XB1", "gm_cell"), _instance(cell, "XB4", "gm_cell")
-    mirror_in, mirror_out = _instance(cell, "XB2", "gm_cell"), _instance(cell, "XB3", "gm_cell")
-    if mirror_in["L"] != mirror_out["L"]:
-        raise ValueError("gm_cell XB2 and XB3: the PMOS mirror's lengths differ")
     line = REFERENCE_AMPS * (copy["W"] / copy["L"]) / (reference["W"] / reference["L"])
-    line *= mirror_out["W"] / mirror_in["W"]
     device = _instance(cell, instance, "gm_cell")
     if device["gate"] not in ("vbt",) and not device["gate"].startswith("tg"):
         tails = [name for name in re.findall(r"(?m)^(XT\d+[PN])\s", cell)

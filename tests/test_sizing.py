@@ -79,9 +79,8 @@ def test_gm_cell_choices_match_netlist():
 
 
 def test_tail_current_from_mirror_ratios():
-    # 10 uA into a W = 4 diode, a W = 1 copy, a 2:8 PMOS mirror, a W = 23.72 diode
-    assert size_cells.gm_cell_current("XT0P") == pytest.approx(10e-6 / 4 * 8 / 2 * 16 / 23.72)
-    assert size_cells.gm_cell_current("XT0P") == pytest.approx(6.745e-6, rel=1e-3)
+    # 10 uA into a W = 4 diode, a W = 1 copy, unity PMOS mirror, W = 5.93 diode
+    assert size_cells.gm_cell_current("XT0P") == pytest.approx(10e-6 / 4 * 16 / 5.93)
     assert size_cells.gm_cell_current("XI4P") == pytest.approx(size_cells.gm_cell_current("XT4P"))
 
 
