@@ -10,9 +10,9 @@
 * Each cell is reset to a level made here from the supply as vcm is,
 * because the charge that each reset moves would disturb vcm and the
 * square wave's levels. Group P resets both its cells to vcm itself, which
-* lies below the peak it reads on outp and above the valley on outn in
-* every case, so the held extreme is always the output's own; its two cells
-* reset together and move the level in opposite directions. Group V resets
+* lies below the peak it reads on outp and above the valley on outn at
+* lock, so the held extreme is the output's own and not the level; its two
+* cells reset together, with their holds on opposite sides of vcm. Group V resets
 * at vcm +- vdd/36, about 40 mV beyond the extremes it reads, near the input
 * at the end of the reset, so the charger has little to catch up.
 XL1   vdd    d1     vss  sky130_fd_pr__res_high_po  w=1  l=5.8   $ 2.3 kOhm units, all alike so the taps divide exactly, 22 uA

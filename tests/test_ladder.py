@@ -105,9 +105,8 @@ def test_chain_bench_input_resistors_match_the_ladder():
 
 
 def test_cell_benches_nominal_gm_matches_the_sizing():
-    root = Path(__file__).resolve().parent.parent
     pattern = re.compile(r"^Vgnom\s+gnomv\s+0\s+\{([\d.]+)\s*\*\s*pow\(2,\s*band\)\}", re.MULTILINE)
     for name in ("gm.sp", "gm_offset.sp"):
-        found = pattern.search((root / "benches" / name).read_text())
+        found = pattern.search((ROOT / "benches" / name).read_text())
         assert found, name
         assert float(found.group(1)) * 16 * 1e-6 == pytest.approx(ladder.GM_BAND4, rel=1e-9), name
