@@ -60,7 +60,7 @@ Rband2  b2_src   band2  50
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-Xseq  clk rst_n tune band0 band1 band2
+Xseq  clk rst_n tune band0 band1 band2 0
 +     sq sqb tune_mode tune_modeb preset presetb track trackb
 +     rst_pa rstb_pa rst_pb rstb_pb rst_va rstb_va rst_vb rstb_vb
 +     sel_p selb_p sel_v selb_v busy band_err vdd vdd_dig 0  sequencer

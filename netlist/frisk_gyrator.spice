@@ -11,7 +11,7 @@
 *----------------------------------------------------------------
 * Sequencer and band decode
 *----------------------------------------------------------------
-Xseq     clk rst_n tune band0 band1 band2
+Xseq     clk rst_n tune band0 band1 band2 vss
 +        sq sqb tune_mode tune_modeb preset presetb track trackb
 +        rst_pa rstb_pa rst_pb rstb_pb rst_va rstb_va rst_vb rstb_vb
 +        sel_p selb_p sel_v selb_v busy band_err vdd vdd_dig vss  sequencer

@@ -1,7 +1,7 @@
 *================================================================
 * sequencer.spice    tune_seq under d_cosim with its pin buffers
 *================================================================
-.subckt sequencer clk rst_n tune band0 band1 band2
+.subckt sequencer clk rst_n tune band0 band1 band2 dz
 + sq sqb tune_mode tune_modeb preset presetb track trackb
 + rst_pa rstb_pa rst_pb rstb_pb rst_va rstb_va rst_vb rstb_vb
 + sel_p selb_p sel_v selb_v busy band_err vdd vdd_dig vss
@@ -15,14 +15,15 @@ Xin_tune   tune   vss vss vdd_dig vdd_dig tune_buf   sky130_fd_sc_hd__buf_1
 Xin_band0  band0  vss vss vdd_dig vdd_dig band0_buf  sky130_fd_sc_hd__buf_1
 Xin_band1  band1  vss vss vdd_dig vdd_dig band1_buf  sky130_fd_sc_hd__buf_1
 Xin_band2  band2  vss vss vdd_dig vdd_dig band2_buf  sky130_fd_sc_hd__buf_1
+Xin_dz     dz     vss vss vdd_dig vdd_dig dz_buf     sky130_fd_sc_hd__buf_1
 
 *----------------------------------------------------------------
 * Logic
 *----------------------------------------------------------------
 * The first node of each vector is its most significant bit.
-Abridge_in [clk_buf rst_n_buf tune_buf band2_buf band1_buf band0_buf]
-+ [clk_d rst_n_d tune_d band2_d band1_d band0_d] seq_in
-Aseq [clk_d rst_n_d tune_d band2_d band1_d band0_d]
+Abridge_in [clk_buf rst_n_buf tune_buf dz_buf band2_buf band1_buf band0_buf]
++ [clk_d rst_n_d tune_d dz_d band2_d band1_d band0_d] seq_in
+Aseq [clk_d rst_n_d tune_d dz_d band2_d band1_d band0_d]
 + [sq_d tune_mode_d preset_d track_d rst_pa_d rst_pb_d rst_va_d rst_vb_d
 +  sel_p_d sel_v_d busy_d band_err_d] seq_logic
 Abridge_out [sq_d tune_mode_d preset_d track_d rst_pa_d rst_pb_d rst_va_d rst_vb_d

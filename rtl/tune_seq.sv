@@ -6,6 +6,7 @@ module tune_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       tune,
+    input  logic       dz,
     input  logic [2:0] band,
     output logic       sq,
     output logic       tune_mode,
@@ -105,6 +106,7 @@ module tune_seq (
 
   logic [1:0] tune_sync;
   logic       tune_last;
+  logic [1:0] dz_sync;
   logic [2:0] band_meta;
   logic [2:0] band_sync;
   logic [2:0] band_last;
@@ -117,6 +119,7 @@ module tune_seq (
     if (!reset_n) begin
       tune_sync <= 2'b00;
       tune_last <= 1'b0;
+      dz_sync   <= 2'b00;
       band_meta <= 3'd0;
       band_sync <= 3'd0;
       band_last <= 3'd0;
@@ -124,6 +127,7 @@ module tune_seq (
     end else begin
       tune_sync <= {tune_sync[0], tune};
       tune_last <= tune_sync[1];
+      dz_sync   <= {dz_sync[0], dz};
       band_meta <= band;
       band_sync <= band_meta;
       band_last <= band_sync;
@@ -131,11 +135,15 @@ module tune_seq (
     end
 
   // Requests are ignored until the synchronizers hold the pins, and the
-  // release of reset then makes the first one.
+  // release of reset then makes the first one. The dead-zone flag is taken
+  // in TUNE only: V_ctrl starts from zero at power-up and climbs through the
+  // dead zone in PRESET, and HOLD is the normal mode, which a flag must not
+  // interrupt.
   assign ready         = (settle == 2'd3);
   assign start_request = (settle == 2'd2)
                        | (ready & tune_sync[1] & ~tune_last)
-                       | (ready & (band_sync != band_last));
+                       | (ready & (band_sync != band_last))
+                       | (ready & dz_sync[1] & (state == TUNE));
   assign band_eff      = (band_sync > 3'd4) ? 3'd4 : band_sync;
 
   // --------------------------------------------------------------------------

@@ -6,14 +6,15 @@
 // through one vector each way. The first node of a d_cosim vector is the
 // most significant bit.
 module tune_seq_cosim (
-    input  wire [5:0]  pins_in,
+    input  wire [6:0]  pins_in,
     output wire [11:0] pins_out
 );
 
   tune_seq core (
-      .clk       (pins_in[5]),
-      .rst_n     (pins_in[4]),
-      .tune      (pins_in[3]),
+      .clk       (pins_in[6]),
+      .rst_n     (pins_in[5]),
+      .tune      (pins_in[4]),
+      .dz        (pins_in[3]),
       .band      (pins_in[2:0]),
       .sq        (pins_out[11]),
       .tune_mode (pins_out[10]),
