@@ -104,6 +104,7 @@ module tune_seq (
   // Pin synchronizers and requests
   // --------------------------------------------------------------------------
 
+  state_t     state;
   logic [1:0] tune_sync;
   logic       tune_last;
   logic [1:0] dz_sync;
@@ -150,7 +151,6 @@ module tune_seq (
   // State and phase counter
   // --------------------------------------------------------------------------
 
-  state_t      state;
   state_t      state_next;
   logic [10:0] count;
   logic [10:0] count_next;
