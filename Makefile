@@ -2,12 +2,13 @@
 # Makefile    build, main run and tests of frisk-gyrator
 # ============================================================================
 
+SHELL    := /bin/bash
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/filter.toml
 CORES    ?= $(shell nproc)
 
-.PHONY: all setup build tables waveforms layout extracted tune test unit signoff crossings montecarlo pending clean
+.PHONY: all setup build tables waveforms layout extracted tune test unit signoff logic flow crossings montecarlo pending clean
 
 all: build
 
@@ -70,11 +71,14 @@ test: setup build unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run, and either verdict fails the target.
+# Both configurations run, and either verdict fails the target. Each run's
+# wall time and CPU seconds (its own and its simulators') are printed.
 signoff:
 	status=0; \
-	$(SIGNOFF) run $(CONFIG) -j $(CORES) || status=1; \
-	$(SIGNOFF) run signoff/gm_cell.toml -j $(CORES) || status=1; \
+	TIMEFORMAT="time of signoff run $(CONFIG): %R s wall, %U s user, %S s system, on $(CORES) cores"; \
+	time $(SIGNOFF) run $(CONFIG) -j $(CORES) || status=1; \
+	TIMEFORMAT="time of signoff run signoff/gm_cell.toml: %R s wall, %U s user, %S s system, on $(CORES) cores"; \
+	time $(SIGNOFF) run signoff/gm_cell.toml -j $(CORES) || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
@@ -100,6 +104,14 @@ montecarlo: build
 	$(SIGNOFF) sim benches/sweeps/montecarlo.toml loop --corner ss_cold \
 	    --at temp=0 --at vdd=1.62 --at vdd_dig=1.62 --at band=4 --at cap_scale=1.0 \
 	    -j $(CORES) --out build/montecarlo
+
+# The sequencer's testbench and reset test, and its flow, as the sign-off
+# runs them.
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 pending:
 	@echo "---- signoff/pending ----"
