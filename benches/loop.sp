@@ -16,7 +16,7 @@
 .param tclk      = {1/35.328e6}
 .param ratio     = {pow(2, 5 - band)}
 .param trst      = 300n
-.param tunelen   = {band == 0 ? 768 : (band <= 2 ? 512 : 256)}
+.param tunelen   = {band == 0 ? 768 : (band == 1 ? 512 : (band == 2 ? 384 : 256))}
 .param tfreeze   = {trst + (8 + 64 + tunelen)*tclk}
 .param ncycles   = {floor((tfreeze - trst)/tclk) + 12}
 .param thd3      = {tfreeze + 1u}

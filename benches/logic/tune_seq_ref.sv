@@ -35,7 +35,8 @@ module tune_seq_ref (
 
   function automatic int tune_cycles(input int n);
     if (n == 0)      return 768;
-    else if (n <= 2) return 512;
+    else if (n == 1) return 512;
+    else if (n == 2) return 384;
     else             return 256;
   endfunction
 
