@@ -21,7 +21,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop  # noqa: E402
 import waveform  # noqa: E402
-from benches import measure  # noqa: E402
+from benches import loop_post, measure  # noqa: E402
+from sizing import ladder as sizing  # noqa: E402
 
 DECKS = ROOT / "benches"
 TOP_MARGIN_V = 0.35
@@ -128,7 +129,7 @@ def simulate(name, text, corner):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
-    if status != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses: ", text):
+    if status != 0 or re.search(r"(?i)\berror\s*:|\bfatal\b|simulation\(s\) aborted|doAnalyses: ", text):
         raise BenchError(f"{name}: ngspice failed (exit {status}), see {log}")
     figures = {}
     for line in text.splitlines():
@@ -277,7 +278,6 @@ def closed_loop(corner):
     folder.mkdir(exist_ok=True)
     inner = dict(corner, folder=folder)
     simulate("loop", compose("loop.sp", inner), inner)
-    from benches import loop_post
     found = loop_post.figures(folder, corner["band"], corner["vdd"], corner["vdd_dig"])
     return found["cutoff_error_pct"]
 
@@ -288,15 +288,14 @@ def closed_loop(corner):
 
 def cells_per_state():
     """Number of cells that drive each state, from the ladder's netlist."""
-    from sizing import ladder as sizing
     cells_in, _ = sizing.read_netlist(ROOT / "netlist" / "ladder.spice")
     return np.abs(cells_in).sum(axis=1)
 
 
-def small_signal_lock(points, preset):
+def small_signal_lock(points, preset, band):
     """V_ctrl where the ideal square wave's error through the response falls through zero."""
     start = float(points.vctrl[0])
-    model = loop.Loop(points, 0, 1.0, start, 1e3 * float(points.error(start)), float(points.vctrl[-1]), preset)
+    model = loop.Loop(points, band, 1.0, start, 1e3 * float(points.error(start)), float(points.vctrl[-1]), preset)
     found = model.lock_v()
     if found is None:
         raise BenchError("the ladder's error has no zero between "
@@ -315,7 +314,7 @@ def run(corner):
     coarse_mv = [mv for mv in COARSE_MV if mv < top_mv - FINE_STEP_MV] + [top_mv]
     found, coarse = responses(corner, coarse_mv, COARSE_POINTS)
     preset = figure(found, "vpreset_v")
-    probe = small_signal_lock(loop.Ladder(*ladder_points(coarse, f0)), preset)
+    probe = small_signal_lock(loop.Ladder(*ladder_points(coarse, f0)), preset, band)
     for _ in range(FINE_PASSES):
         center_mv = min(int(round(probe * 1000)), top_mv)
         fine_mv = sorted({min(center_mv + step, top_mv) for step in (-FINE_STEP_MV, 0, FINE_STEP_MV)})
@@ -325,7 +324,7 @@ def run(corner):
         points = {mv: value for mv, value in coarse.items() if abs(mv - center_mv) > 2 * FINE_STEP_MV}
         points.update(fine)
         ladder = loop.Ladder(*ladder_points(points, f0))
-        probe = small_signal_lock(ladder, preset)
+        probe = small_signal_lock(ladder, preset, band)
         if abs(probe * 1000 - center_mv) <= FINE_STEP_MV:
             break
     else:

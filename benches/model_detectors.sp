@@ -79,7 +79,7 @@ save wave_p wave_n tper_node
 
 op
 let tp = v(tper_node)
-let tstop = 1.75*tp
+let tstop = 2*tp
 let tstep = tp/256
 set tstop = $&tstop
 set tstep = $&tstep
