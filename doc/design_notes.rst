@@ -824,3 +824,186 @@ ff_hot, band 2 at 0.8 locked within 0.07% of their CI figures (+0.22,
 runs, but it removes a floor that a smaller output would have locked to.
 Sample 16 rerun with the new level locked low as before, because the
 common-mode swing, not the floor, drove it there.
+
+12 Loop model
+=============
+
+model/loop.py writes the tuning loop as equations, and benches/model.py, the
+command bench `model`, simulates every block that they need at its own
+corner through the corner's header and netlist. No figure is taken from
+another bench or a file.
+
+**Equations.** The filter's normal-mode response H(f) at a set of V_ctrl
+values (the whole IP in HOLD, the held node tied through 1 MOhm, as in the
+loop bench's .ac) gives the cutoff f_c(V_ctrl) and, from the odd harmonics
+of an ideal square wave through H, the small-signal error e(V_ctrl) =
+V_valley - V_peak/19 for a 1 V wave. A transient of bias_gen, sq_gen,
+input_mux, the ladder and the tuning chain in tuning mode at the
+small-signal lock V_1, with the integrator's output held at V_1, gives the
+current that the integrator delivers there, and a DC run of the chain gives
+its gain G from e to that current. The error that the integrator sees is
+then
+
+    e_seen(V) = A (e(V) - e(V_1)) + I(V_1)/G + e_mm,
+
+with A the wave's step (twice its mean in the transient) and e_mm a draw
+of the offsets. The loop locks where e_seen falls through zero above the
+dead zone, whose edge is taken where the tangent to f_c at lock reaches
+zero (the degeneration device's threshold, about 0.73 to 0.90 V in the runs
+below). The difference between the transient's own e and A e(V_1) is the
+ladder's large-signal term, wave shape and mode loading together, and
+I/G minus the transient's e is the chain's systematic error; both are held
+constant near lock. The slope S is de_seen/dV over the cutoff's
+sensitivity. Settling is a sampled first-order loop: V_ctrl moves each
+period by G S_V / (C f0) times the error read d periods earlier, with S_V
+the error's slope in volts a volt, C the held node's capacitance from its
+admittance at 100 kHz, and d = 0.82 T of detector reads plus the ladder's
+group delay at f0 (1.70 to 1.86 periods). It starts at vpreset after 15.4
+cycles of power-up and the 64-cycle preset, and is counted to the last exit
+from 1% of its value at freeze. Drift is the held node's leakage at lock
+(an operating point with the node tied through 1 Ohm, GMIN included) over
+10 ms into C, through the sensitivity. The noise is the .noise of the
+normal-mode filter at the small-signal lock from 1 kHz to the model's f_c,
+an estimate. The Monte Carlo draws 2,000 fixed-seed pairs of offsets at e:
+the chain's (followers, string and integrator from twelve copies at DC,
+group V's detector cells from twelve valley and twelve peak cells in a
+short transient, group P's taken as the same divided by 19) and the
+ladder's output offset times 18/19. The ladder's output offset is sixteen
+cells' offset currents, each driving the transimpedance from its state to
+the output, measured with 1 uA into each state of a nominal ladder (2.0 to
+3.9 kOhm at tt, band 4), summed over the 13 cells of netlist/ladder.spice
+(case R2.1 of the design review, budget 3 mV). A draw fails outside +-5% or
+when it locks below the dead zone's edge.
+
+**Runs.** Each figure below is from `signoff sim signoff/filter.toml model
+--corner C --at band=2,4 --at closed_loop=0` on commit affcbe8, and the
+closed loop from the same command with closed_loop=1 at tt. The
+agreement is the model's tuned cutoff less the loop deck's, in % of the
+target. CPU is the ngspice time of one run, without the closed loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 12 12 12 12 10
+
+   * - Corner, band
+     - Cutoff, %
+     - Settle, cycles
+     - Drift, %
+     - Noise, uV
+     - Yield, %
+     - Agreement, %
+     - CPU, s
+   * - tt, 2
+     - -2.07
+     - 80
+     - 0.039
+     - 369
+     - 98.2
+     - -1.61
+     - 98
+   * - tt, 4
+     - -0.31
+     - 80
+     - 0.037
+     - 331
+     - 100
+     - -0.54
+     - 94
+   * - ss_cold, 2
+     - -1.63
+     - 119
+     - 0.034
+     - 297
+     - 98.1
+     -
+     - 101
+   * - ss_cold, 4
+     - +1.07
+     - 92
+     - 0.031
+     - 276
+     - 99.95
+     -
+     - 106
+   * - ff_hot, 2
+     - -2.55
+     - 103
+     - 0.104
+     - 428
+     - 96.65
+     -
+     - 88
+   * - ff_hot, 4
+     - -1.31
+     - 87
+     - 0.110
+     - 377
+     - 99.95
+     -
+     - 86
+
+The stretch row model_yield (tt, 1.62 V, band 4) reads 100% (cutoff
++0.25%, 103 s of CPU). At tt the loop deck read -0.45% at band 2 and
++0.22% at band 4; with it a run took 694 and 661 s of CPU. At band 4 the
+chain's systematic error is +0.14% at tt, +0.33% at ss_cold and -0.47% at
+ff_hot, and at band 2 -1.13 to -2.10%, the largest term of the band-2
+cutoff. The ladder's output offset is 3.6 to 3.9 mV at band 4 and 6.6 to
+7.4 mV at band 2 (one sigma, against the 3 mV budget), the chain's 2.6 to
+3.0 mV, and together they spread the cutoff by 0.84 to 1.49% (one sigma);
+band 2 yields 96.65 to 98.2%, which no row judges. The loop's time
+constant comes out at 5.0 to 6.9 periods at band 4 and 3.9 to 5.3 at band
+2, against the plan's 3.5, because the wave's step reaches only 150 to 190
+mV at band 4 (DR24), which lowers S, and G leaves out the detector cells'
+own gain (98 uS at DC, against about 88 uS from the offset bench's two
+segments). vpreset lands within 1% of the lock at tt, so the model's
+settling there is the end of the preset.
+
+At tt, band 2 the loop deck's V_ctrl rose 1.8 mV in the first millisecond
+after the freeze and then fell slowly, so its drift read 0.43%, where the
+held node's leakage gives the model 0.039%; at band 4 both read 0.04%. The
+cause was not looked into. The band-2 agreement (-1.61%) is the nearer to
+its 2% limit; the model's transient and responses stand on operating
+points, while the loop tunes within 15 us of power-up, when the idle
+segments' source nodes still creep (section 10), which is a likely part of
+the difference that was not tested.
+
+The planted fault (tests/faults/rstring_middle_unit_long.patch, the
+string's middle unit drawn at l = 49.2 um) moves the model's cutoff at tt,
+band 4 to -13.1% (`signoff sim` on a patched copy of commit affcbe8), so
+model_cutoff fails.
+
+Failures met while building the bench, each with its cause and fix:
+
+1. **Ladder's operating point started from ideal states.** Initial
+   conditions from the ideal ladder's periodic state on the ladder's nodes
+   pulled its common mode to 0.2 to 0.4 V for the whole tuning-mode
+   transient. Without them the ladder reaches its periodic state from its
+   operating point within four periods, and the error changes by about
+   0.3 mV (0.06%) over the last two.
+2. **Test currents that were never off.** ngspice's pwl() in a B source
+   extrapolates beyond its first and last points, so the test currents
+   into the ladder's states flowed at the nominal step too, which read as
+   a -31 mV output offset of the nominal ladder and transimpedances of 21
+   to 33 kOhm. Each pwl() now has flat points at both ends.
+3. **Floating stores at DC.** With the detector cells idle, their holds and
+   offset stores float, so every operating point of a deck that held the
+   chain fell back to gmin stepping (11 s for the gain run). The DC decks
+   hold the cells in reset, where every node is defined (4.9 s). The
+   filter's own decks keep the IP in HOLD, and `noopiter` skips the direct
+   attempt that always failed there (8.7 s in place of 16.3 s for five
+   responses).
+4. **Mismatch copies too slow.** Eight ladders with mismatch took 82 s, 30
+   of them in subcircuit expansion, and eight whole chains on their own
+   output nodes in one transient 139 s. Sixteen single cells and the
+   ladder's transimpedances replace the ladders, and chains at DC with
+   detector cells alone in a short transient replace the chains.
+5. **Coarse and fine responses side by side.** A coarse response (20
+   points a decade) 3 mV from a fine one bent the interpolated slope: 178%
+   a volt and a dead-zone edge at 0.54 V at tt, 1.62 V, band 4. Coarse
+   points within 40 mV of the fine ones are now left out.
+6. **Noise plot lost after saves.** A .noise run after save commands wrote
+   no data, and its plot's name followed the number of earlier analyses.
+   The .noise now runs first, before any save.
+7. **Detector window past the end.** At band 2 the read window's end fell
+   a rounding step after the transient's last point. The transient now
+   runs two whole periods.
