@@ -32,7 +32,7 @@ HARMONICS = 19
 # cycles later.
 POWER_UP_CYCLES = 15.4
 PRESET_CYCLES = 64
-TUNE_CYCLES = (768, 512, 512, 256, 256)
+TUNE_CYCLES = (768, 512, 384, 256, 256)
 
 # Each extreme is read from 0.32 T after it for one period, so the
 # integrator sees it 0.82 T late on average; the ladder's group delay at
