@@ -68,7 +68,7 @@ Xdec  band0 band1 band2 seg_en0 seg_en1 seg_en2 seg_en3 seg_en4
 +     seg_enb0 seg_enb1 seg_enb2 seg_enb3 seg_enb4 vdd 0  band_dec
 Xsq   sq sqb vcm vhi vlo sqp sqn vdd 0  sq_gen
 Xmux  inp inn sqp sqn tune_mode tune_modeb fp fn vdd 0  input_mux
-Xhold int_out vctrl vpreset track trackb preset presetb vdd 0  vhold
+Xhold int_out vctrl vpreset track trackb preset presetb 0 vdd 0  vhold
 
 *----------------------------------------------------------------
 * Loads

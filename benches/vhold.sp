@@ -26,7 +26,7 @@ Xtrack     trackb      0 0 vdd vdd track    sky130_fd_sc_hd__inv_2
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-Xdut  in vctrl vpreset track trackb preset presetb vdd 0  vhold
+Xdut  in vctrl vpreset track trackb preset presetb 0 vdd 0  vhold
 Cgates  vctrl  0  1p  $ estimated wire and gate load of the 13 gm cells, which leak nothing in the kit models
 
 *----------------------------------------------------------------
@@ -35,7 +35,7 @@ Cgates  vctrl  0  1p  $ estimated wire and gate load of the 13 gm cells, which l
 Vfrozen    frozen_src  0  0
 Xf_low_b   frozen_src  0 0 vdd vdd f_high  sky130_fd_sc_hd__inv_2
 Xf_low     f_high      0 0 vdd vdd f_low   sky130_fd_sc_hd__inv_2
-Xleak  in vforce vpreset f_low f_high f_low f_high vdd 0  vhold
+Xleak  in vforce vpreset f_low f_high f_low f_high 0 vdd 0  vhold
 Vforce  vforce  0  {vheld}
 
 *----------------------------------------------------------------

@@ -1,7 +1,7 @@
 *================================================================
 * vhold.spice    V_ctrl hold: T-switch, preset path, 40 pF
 *================================================================
-.subckt vhold in vctrl vpreset track trackb preset presetb vdd vss
+.subckt vhold in vctrl vpreset track trackb preset presetb ret vdd vss
 
 * gate controls
 * The middle tie closes two gate delays after the hold-side gate opens, so
@@ -25,21 +25,23 @@ XMhold_n  vctrl  hold    mid    vss  sky130_fd_pr__nfet_01v8_lvt  W=8  L=0.15  n
 XMhold_p  vctrl  hold_b  mid    vdd  sky130_fd_pr__pfet_01v8_lvt  W=8  L=0.5   nf=2  as=2.32  ad=1.16  ps=17.16  pd=8.58  $ L of 0.5 cuts its leakage at vctrl = vdd-0.35 from 41 to 3 pA at ff_hot
 
 * hold capacitor, 16 x 2.5 pF
-XC1   vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile, 40 pF in all keeps 5 pA under 1.3 mV in 10 ms
-XC2   vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC3   vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC4   vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC5   vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC6   vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC7   vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC8   vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC9   vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC10  vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC11  vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC12  vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC13  vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC14  vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC15  vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
-XC16  vctrl vss  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+* The capacitor returns to ret, a copy of the pair's source, so the held
+* V_ctrl follows the degeneration device's source when the supply moves.
+XC1   vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile, 40 pF in all keeps 5 pA under 1.3 mV in 10 ms
+XC2   vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC3   vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC4   vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC5   vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC6   vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC7   vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC8   vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC9   vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC10  vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC11  vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC12  vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC13  vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC14  vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC15  vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
+XC16  vctrl ret  sky130_fd_pr__cap_mim_m3_1  W=35.2  L=35.2  $ 2.5 pF tile
 
 .ends
