@@ -21,8 +21,8 @@
 .param tclk      = {1/35.328e6}
 .param trst      = 100n
 .param tband     = {trst + 8*tclk}
-.param tlow      = {tband + (3 + 64 + 100)*tclk}
-.param thigh     = {tlow + (4 + 64 + 100)*tclk}
+.param tlow      = {tband + (3 + 64 + 80)*tclk}
+.param thigh     = {tlow + (4 + 64 + 80)*tclk}
 .param tfreeze   = {tlow + (4 + 64 + 256)*tclk}
 .param ncycles   = {floor((tfreeze - trst)/tclk) + 12}
 .param tend      = {tfreeze + 400n}
