@@ -11,10 +11,11 @@
 * Parameters
 *----------------------------------------------------------------
 * The run starts from the operating point in band 0 and changes to the band
-* under test with the clock running. Once that tuning has locked, a bench conductance
-* pulls the held node to the bottom of the dead zone, so the flag restarts
-* the preset, and once that tuning has locked it pushes the node to
-* vdd - 0.35 V, from where the loop settles before the freeze.
+* under test with the clock running. Once that tuning has locked, a bench
+* conductance pulls the held node to the bottom of the dead zone, so the
+* flag restarts the preset, and once that tuning has locked it pushes the
+* node to vdd - 0.35 V, from where the loop settles before the freeze. The
+* waits of 80 clock cycles are set for band 4.
 .param band      = 4
 .param cap_scale = 1.0
 .param vdd_dig   = {vdd}
@@ -23,7 +24,8 @@
 .param tband     = {trst + 8*tclk}
 .param tlow      = {tband + (3 + 64 + 80)*tclk}
 .param thigh     = {tlow + (4 + 64 + 80)*tclk}
-.param tfreeze   = {tlow + (4 + 64 + 256)*tclk}
+.param tunelen   = {band == 0 ? 768 : (band <= 2 ? 512 : 256)}
+.param tfreeze   = {tlow + (4 + 64 + tunelen)*tclk}
 .param ncycles   = {floor((tfreeze - trst)/tclk) + 12}
 .param tend      = {tfreeze + 400n}
 .param vlow      = 0.5

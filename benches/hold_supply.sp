@@ -17,14 +17,13 @@
 .param trelease  = 0.5u
 .param tup       = 1u
 .param tdown     = 3u
-.param tend      = 5u
 .param vtie      = 1.1
 
 *----------------------------------------------------------------
 * Supplies and reference
 *----------------------------------------------------------------
-* vdd moves by +1% at tup and to -1% at tdown, each over 100 ns, with the
-* held node floating. vdd_dig stays put.
+* vdd moves by +1% at tup over 100 ns and to -1% at tdown over 200 ns, with
+* the held node floating. vdd_dig stays put.
 Vdd      vdd      0  DC {vdd} PWL(0 {vdd} {tup} {vdd} {tup + 100n} {vdd*(1 + step)}
 +                                 {tdown} {vdd*(1 + step)} {tdown + 200n} {vdd*(1 - step)})
 Vdd_dig  vdd_dig  0  {vdd_dig}
@@ -99,7 +98,8 @@ let vlock = ($lo + $hi) / 2
 set vlock = $&vlock
 echo "vctrl_start_v = $vlock"
 
-* held node released at the lock, then supply steps
+* held node released at the lock, then supply steps, each read 50 ns before
+* the next step or the end
 alter vtie dc = $vlock
 tran 2n 5u 0 50n
 meas tran v_nom find v(xdut.vctrl) at=0.95u

@@ -824,3 +824,182 @@ ff_hot, band 2 at 0.8 locked within 0.07% of their CI figures (+0.22,
 runs, but it removes a floor that a smaller output would have locked to.
 Sample 16 rerun with the new level locked low as before, because the
 common-mode swing, not the floor, drove it there.
+
+12 Dead-zone flag and the held V_ctrl against the supply
+========================================================
+
+**Dead-zone flag.** dz_det (cells/dz_det.spice) flags a V_ctrl in the dead
+zone, and the sequencer restarts the preset when the flag is high in TUNE.
+A copy of the pair's source (one finger of an input unit, lvt, gate on vcm,
+at the pair's 0.32 uA/um) holds node src. Copies of gm_cell's five
+degeneration devices stand between node x and src with their gates on the
+held node, each switched at its drain by its segment enable, and PMOS legs
+feed x 0.125 uA for each degeneration unit that the band enables. While the
+replica can carry that current, x sits a few millivolts above src and the
+comparator keeps dz low. Once V_ctrl falls so far that the replica's
+saturation current is below the legs' current, x rises to vdd and dz goes
+high. The trip therefore follows vcm, the corner, the temperature and the
+band's own segment mix, at about 0.1 V of overdrive on the replica. Its
+inputs are gates only, and the kit's models carry no gate current, so the
+flag draws nothing from the held node. Nothing clamps the integrator's
+output. The flag takes 9.0 to 12.2 uW.
+
+The dz bench (benches/dz.sp) finds, with the ladder and bias_gen at
+operating points, the lock V_ctrl with the capacitors at 0.8 (the lowest
+lock of a corner), the flag's trip by bisection, and the cutoff at the trip
+with the capacitors at 1.2 (the lowest cutoff there). Its rows hold the
+trip at least 100 mV below the lower of vpreset and that lock (dz_margin),
+because a flag that is high at the end of the preset would restart it for
+ever, and the cutoff at the trip at 10% of the target or more
+(dz_trip_cutoff), about three times the floor of 3 to 4% where the cell's
+gm meets its output conductance. The runs (`signoff sim signoff/filter.toml
+dz`, commit 6bdb5bc) are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner, band
+     - Trip, V
+     - Lock at 0.8, V
+     - vpreset, V
+     - Margin, mV
+     - Cutoff at trip, %
+   * - tt, 0 / 4
+     - 0.929 / 0.933
+     - 1.141 / 1.155
+     - 1.176
+     - 212 / 222
+     - 21.4 / 22.3
+   * - ss_cold, 0 / 4
+     - 0.840 / 0.838
+     - 1.064 / 1.063
+     - 1.054
+     - 213 / 216
+     - 20.2 / 20.3
+   * - ff_hot, 0 / 4
+     - 1.027 / 1.029
+     - 1.252 / 1.277
+     - 1.326
+     - 225 / 248
+     - 24.7 / 25.3
+
+The first legs gave 0.25 uA a unit. The trip then sat at 19.5 to 37.8% of
+the target cutoff, and at ff, 1.98 V, 0 C, band 2 only 124 mV below the lock
+(dz bench at the crossings of benches/sweeps/crossings.toml, working tree
+before commit 2210be0). Halving the unit current lowered the trip by 22 to
+37 mV: 145 mV of margin there, and 15.5% of the target at the trip at ss,
+1.62 V, 85 C, band 2, where vpreset lies 115 mV under the lock at 0.8. The
+copy's sink is sized for band 4, so in band 0 the finger carries 2 uA more
+and the trip moves down by 4 mV at tt.
+
+**Held V_ctrl against the supply.** The hold capacitor returned to vss, so
+a supply step after the freeze moved the degeneration device's source and
+not its gate. In a development deck of the ladder and bias_gen at the
+normal-mode lock, a 1% supply step with V_ctrl fixed moved the cutoff by
+2.0 to 2.4% the other way at the three corners. The pair's source moved
+0.41 to 0.43 V for each volt of vdd, and the cutoff held for a V_ctrl that
+moved 0.45 to 0.49 V, the difference being the degeneration device's body
+effect. vhold's
+40 pF now returns to its new port ret, which src_ref (cells/src_ref.spice)
+drives: four input units (lvt, gate on vcm) at the pair's density, 27 uA,
+as a follower of about 2 kOhm. The hold_supply bench
+(benches/hold_supply.sp) holds the filter in reset (HOLD, normal mode),
+releases the held node at the normal-mode lock, steps vdd by +1% and then
+to -1%, and reads the cutoff from .ac runs tied to the V_ctrl after each
+step. Its runs (commit 6bdb5bc) read -0.19 and -0.18%/% at tt, -0.24 and
+-0.12%/% at ss_cold and -0.09 and -0.08%/% at ff_hot (limit +-0.5%/%), with
+V_ctrl following vdd at 0.426 to 0.433. The remainder is the body effect,
+which a unity copy of the source does not follow.
+
+The follower's resistance sits in series with the hold capacitor while the
+loop tunes. Development runs of the loop at tt, band 4 with an ideal
+resistor there (1 Ohm, 1 kOhm and 2.5 kOhm, tuning only) settled in 59, 67
+and 74 cycles and stayed stable. With src_ref in place, the loop bench at
+tt, band 4 (commit 6bdb5bc) gave the following: tuned cutoff +0.44% (+0.22%
+in the CI run of commit a1cecec), settling 76 cycles (59), V_ctrl ripple
+over the last 16 periods 0.18% (limit 0.5), drift 0.022%, ripple 0.51 to
+0.54 dB, tuning-mode error +0.33%, HD3 -46.2 dBc, noise 324 uV (325) and
+power 7.751 mW (7.69), so the flag and src_ref take 0.061 mW. The vhold
+bench at ff_hot (commit 6bdb5bc) reads 0.88 pA of hold leakage, as before,
+because the flag adds only gates to the held node.
+
+Two costs of the follower were met. First, it sinks only its 27 uA, so the
+charge that a rising V_ctrl pushes through the capacitor pulls src up
+until the capacitor has charged at about 0.7 V/us. In the acquisition
+bench's first version the held node was pushed to vdd - 0.35 V for 6 clock
+cycles and fell back to 1.18 V at ss_cold as src recovered; the push now
+lasts 20 cycles. The preset's return from the bottom of the dead zone at tt
+took about 1.5 us of the 1.8 us preset for the same reason, since V_ctrl stays
+at vpreset less the preset path's drop while the capacitor charges (a
+development run with src_ref's output and vpreset saved). Second, the
+V_ctrl held after the freeze sits 0.9 to 2.1 mV (0.2 to 0.5% of cutoff)
+above its mean over the last tuning periods (acquisition runs below), and rises by 0.6 mV during the first
+300 ns of HOLD. In the same development run vcm sat 0.1 to 1.5 mV below
+its HOLD level during tuning, and src_ref follows vcm; that vcm's return
+after the freeze is the cause is likely, but was not shown.
+
+**Acquisition bench.** benches/acquisition.sp starts from the operating
+point in band 0, releases reset and changes the band to 4 with the clock
+running. 80 clock cycles into that tuning phase a bench conductance of
+1 mS pulls the held node to 0.5 V, below the 0.66 V of the Monte Carlo's
+false lock, for 12 cycles; the flag restarts the preset. 80 cycles into the
+next tuning phase it pushes the held node to vdd - 0.35 V for 20 cycles,
+and the loop settles before the freeze. The first two cutoffs are read at
+V_ctrl's mean over the 8 tuning periods before the next event, the last at
+the value held 200 ns after the freeze, each from a normal-mode .ac with
+the held node tied there (benches/acquisition_post.py, with
+benches/measure.py's cutoff). The runs (`signoff sim signoff/filter.toml
+acquisition --at band=4`, commit 6bdb5bc) are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Corner
+     - Band change, %
+     - Dead-zone start, %
+     - Top start, %
+     - Held-node current, % of 20 uA
+     - Least V_ctrl in the pull, V
+   * - tt
+     - +0.12
+     - +0.13
+     - +0.43
+     - 2.8e-6
+     - 0.566
+   * - ss_cold
+     - +1.94
+     - +2.03
+     - +2.20
+     - 2.9e-6
+     - 0.565
+   * - ff_hot
+     - -1.15
+     - -1.10
+     - -0.66
+     - 8.4e-6
+     - 0.564
+
+Each run restarted the preset exactly once after the pull. V_ctrl came
+within 0.2% of its final value 8 to 60 cycles after the band change's
+preset, 16 to 52 after the flag's preset, and 79 to 109 cycles after the
+push ended (of 79, 79 and 156 available). A run takes 26,000 to 28,100
+timepoints. At tt it took 577 core-seconds while the loop bench at tt,
+band 4 took 468 beside it on the same machine, 1.23 times the loop's cost;
+with three runs at once the same deck took 777 to 800 core-seconds.
+
+**Planted fault.** tests/faults/dz_replica_on_vss.patch returns the
+replica's sources to vss, as a clamp would be referred, so the flag trips
+at a fixed 0.49 V. At tt the dz bench read 3.2% of the target at the trip
+at band 4 and 9.8% at band 0, against 10% (dz_trip_cutoff). A first
+candidate, the replica drawn in standard-threshold devices, raised the trip
+by 127 mV and left 95.6 mV of margin at tt, band 4, too near the 100 mV
+bound to be a dependable catch.
+
+**Not run.** `make montecarlo` was not rerun with the flag, so whether the
+false lock of sample 16 is now caught is not shown by a closed-loop run.
+The acquisition, dz and hold_supply benches were not run at the crossings,
+except the dz bench at three of them with the first legs. The loop bench
+was run at tt, band 4 only.
