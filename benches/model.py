@@ -392,7 +392,8 @@ def run(corner):
     if corner["closed_loop"] and typical(corner):
         transistors = closed_loop(corner)
         figures["closed_loop_cutoff_error_pct"] = transistors
-        figures["agreement_pct"] = figures["cutoff_error_pct"] - transistors
+        figures["model_minus_loop_pct"] = figures["cutoff_error_pct"] - transistors
+        figures["agreement_pct"] = abs(figures["cutoff_error_pct"] - transistors)
     return figures
 
 
