@@ -22,39 +22,40 @@ DEVICES = {
     "XB1":  ("pb",    "vbn",      "vss",   "n",   1,      2,     1),
     "XB2":  ("pb",    "pb",       "vdd",   "pl",  2,      2,     1),
     "XB3":  ("vbt",   "pb",       "vdd",   "pl",  2,      2,     1),
-    "XB4":  ("vbt",   "vbt",      "vss",   "n",   5.93,   2,     1),
+    "XB4":  ("vbt",   "vbt",      "bs",    "n",   5.93,   2,     1),
+    "XBS":  ("bs",    "vdd",      "vss",   "n",   1.33,   0.15,  1),
+    "XU":   ("kb",    "pb",       "vdd",   "pl",  0.42,   2,     1),
+    "XK":   ("kb",    "vbt",      "vss",   "n",   2.5,    2,     1),
+    "XF":   ("vdd",   "kb",       "vbt",   "n",   1,      0.5,   1),
+    "XW0":  ("ts0",   "seg_en0",  "vss",   "n",   3,      0.15,  1),
     "XI0P": ("outn",  "inp",      "sp0",   "nl",  21.2,   1.2,   2),
     "XI0N": ("outp",  "inn",      "sn0",   "nl",  21.2,   1.2,   2),
-    "XT0P": ("sp0",   "vbt",      "vss",   "n",   16,     2,     2),
-    "XT0N": ("sn0",   "vbt",      "vss",   "n",   16,     2,     2),
+    "XT0P": ("sp0",   "vbt",      "ts0",   "n",   16,     2,     2),
+    "XT0N": ("sn0",   "vbt",      "ts0",   "n",   16,     2,     2),
     "XD0":  ("sp0",   "vctrl",    "sn0",   "nl",  0.68,   3.3,   1),
-    "XS1":  ("tg1",   "seg_en1",  "vbt",   "n",   1,      0.15,  1),
-    "XO1":  ("tg1",   "seg_enb1", "vss",   "n",   1,      0.15,  1),
+    "XW1":  ("ts1",   "seg_en1",  "vss",   "n",   3,      0.15,  1),
     "XI1P": ("outn",  "inp",      "sp1",   "nl",  21.2,   1.2,   2),
     "XI1N": ("outp",  "inn",      "sn1",   "nl",  21.2,   1.2,   2),
-    "XT1P": ("sp1",   "tg1",      "vss",   "n",   16,     2,     2),
-    "XT1N": ("sn1",   "tg1",      "vss",   "n",   16,     2,     2),
+    "XT1P": ("sp1",   "vbt",      "ts1",   "n",   16,     2,     2),
+    "XT1N": ("sn1",   "vbt",      "ts1",   "n",   16,     2,     2),
     "XD1":  ("sp1",   "vctrl",    "sn1",   "nl",  0.68,   3.3,   1),
-    "XS2":  ("tg2",   "seg_en2",  "vbt",   "n",   1,      0.15,  1),
-    "XO2":  ("tg2",   "seg_enb2", "vss",   "n",   1,      0.15,  1),
+    "XW2":  ("ts2",   "seg_en2",  "vss",   "n",   6,      0.15,  2),
     "XI2P": ("outn",  "inp",      "sp2",   "nl",  42.4,   1.2,   4),
     "XI2N": ("outp",  "inn",      "sn2",   "nl",  42.4,   1.2,   4),
-    "XT2P": ("sp2",   "tg2",      "vss",   "n",   32,     2,     4),
-    "XT2N": ("sn2",   "tg2",      "vss",   "n",   32,     2,     4),
+    "XT2P": ("sp2",   "vbt",      "ts2",   "n",   32,     2,     4),
+    "XT2N": ("sn2",   "vbt",      "ts2",   "n",   32,     2,     4),
     "XD2":  ("sp2",   "vctrl",    "sn2",   "nl",  1.22,   3.4,   1),
-    "XS3":  ("tg3",   "seg_en3",  "vbt",   "n",   1,      0.15,  1),
-    "XO3":  ("tg3",   "seg_enb3", "vss",   "n",   1,      0.15,  1),
+    "XW3":  ("ts3",   "seg_en3",  "vss",   "n",   12,     0.15,  4),
     "XI3P": ("outn",  "inp",      "sp3",   "nl",  84.8,   1.2,   8),
     "XI3N": ("outp",  "inn",      "sn3",   "nl",  84.8,   1.2,   8),
-    "XT3P": ("sp3",   "tg3",      "vss",   "n",   64,     2,     8),
-    "XT3N": ("sn3",   "tg3",      "vss",   "n",   64,     2,     8),
+    "XT3P": ("sp3",   "vbt",      "ts3",   "n",   64,     2,     8),
+    "XT3N": ("sn3",   "vbt",      "ts3",   "n",   64,     2,     8),
     "XD3":  ("sp3",   "vctrl",    "sn3",   "nl",  2.43,   3.5,   1),
-    "XS4":  ("tg4",   "seg_en4",  "vbt",   "n",   1,      0.15,  1),
-    "XO4":  ("tg4",   "seg_enb4", "vss",   "n",   1,      0.15,  1),
+    "XW4":  ("ts4",   "seg_en4",  "vss",   "n",   24,     0.15,  8),
     "XI4P": ("outn",  "inp",      "sp4",   "nl",  169.6,  1.2,   16),
     "XI4N": ("outp",  "inn",      "sn4",   "nl",  169.6,  1.2,   16),
-    "XT4P": ("sp4",   "tg4",      "vss",   "n",   128,    2,     16),
-    "XT4N": ("sn4",   "tg4",      "vss",   "n",   128,    2,     16),
+    "XT4P": ("sp4",   "vbt",      "ts4",   "n",   128,    2,     16),
+    "XT4N": ("sn4",   "vbt",      "ts4",   "n",   128,    2,     16),
     "XD4":  ("sp4",   "vctrl",    "sn4",   "nl",  4.86,   3.5,   1),
     "XLP":  ("outp",  "vcmfb",    "vdd",   "pl",  31,     2,     4),
     "XLN":  ("outn",  "vcmfb",    "vdd",   "pl",  31,     2,     4),
@@ -66,14 +67,15 @@ DEVICES = {
     "XCN1": ("cx",    "outp",     "cn",    "nl",  0.42,   6,     1),
     "XCN2": ("cx",    "outn",     "cn",    "nl",  0.42,   6,     1),
     "XCN3": ("vcmfb", "vcm",      "cn",    "nl",  0.84,   6,     1),
-    "XCT0": ("cn",    "vbt",      "vss",   "n",   4.74,   2,     1),
+    "XCT0": ("cn",    "vbt",      "bs",    "n",   4.74,   2,     1),
     "XCP1": ("cx",    "outp",     "cp",    "pl",  1,      2,     1),
     "XCP2": ("cx",    "outn",     "cp",    "pl",  1,      2,     1),
     "XCP3": ("vss",   "vcm",      "cp",    "pl",  2,      2,     1),
     "XCPT": ("cp",    "pb",       "vdd",   "pl",  0.8,    2,     1),
     "XCD":  ("cx",    "cx",       "vdd",   "pl",  0.42,   1.1,   1),
     "XCM":  ("vcmfb", "cx",       "vdd",   "pl",  0.42,   1.8,   1),
-    "XCB":  ("cx",    "vbt",      "vss",   "n",   3.56,   2,     1),
+    "XCB":  ("cx",    "vbt",      "bs",    "n",   3.56,   2,     1),
+    "XH":   ("vcmfb", "kb",       "vss",   "nl",  0.84,   0.5,   1),
 }
 
 CAPACITORS = {
@@ -139,24 +141,25 @@ def dummy(device):
 
 
 SOURCES = {f"s{side}{segment}" for side in "pn" for segment in range(5)}
+TAIL_SOURCES = {f"ts{segment}" for segment in range(5)}
 
 # The tails sit right below the pairs and strap their drains up, so that the
 # two tracks of each source node face each other across one channel.
 ROWS = [
     {"name": "load", "kind": "p", "up": set(),
-     "islands": [("pb", ["XB2", "XB3"]), ("cp", ["XCPT"]), ("cx", ["XCD", "XCM"]), ("vdd", ["XY"]),
+     "islands": [("pb", ["XB2", "XB3"]), ("kb", ["XU"]), ("cp", ["XCPT"]), ("cx", ["XCD", "XCM"]), ("vdd", ["XY"]),
                  ("outp", ["XNXP", "XNXN"]), *halves("XLP", "XLN"), ("outp", ["XNDP", "XNDN"]),
                  ("cp", ["XCP1", "XCP2"]), ("vss", ["XCP3"])]},
     {"name": "pair", "kind": "n", "up": {"outp", "outn"}, "sources": ("down", "n"),
      "islands": [dummy("XI4P"), *pair(4), ("sp4", ["XD4"]), *pair(3), ("sp3", ["XD3"]),
                  *pair(2), ("sp2", ["XD2"]), *pair(1), ("sp1", ["XD1"]), *pair(0, flip=True),
-                 ("sp0", ["XD0"]), dummy("XI0N"), ("cn", ["XCN1", "XCN2"]), ("cn", ["XCN3"])]},
+                 ("sp0", ["XD0"]), dummy("XI0N"), ("cn", ["XCN1", "XCN2"]), ("cn", ["XCN3", "XH"])]},
     {"name": "tail", "kind": "n", "up": SOURCES, "sources": ("up", "p"),
      "islands": [dummy("XT4P"), *tail(4), *tail(3), *tail(2), *tail(1), *tail(0), dummy("XT0N")]},
-    {"name": "bias", "kind": "n", "up": set(),
-     "islands": [("vbt", ["XS4", "XO4"]), ("vbt", ["XS3", "XO3"]), ("vbt", ["XS2", "XO2"]),
-                 ("vbt", ["XS1", "XO1"]), ("cn", ["XCT0"]), ("cx", ["XCB"]), ("vbt", ["XB4"]),
-                 ("pb", ["XB1"])]},
+    {"name": "bias", "kind": "n", "up": TAIL_SOURCES,
+     "islands": [("vss", ["XW4"] * 8), ("vss", ["XW3"] * 4), ("vss", ["XW2"] * 2), ("vss", ["XW1"]),
+                 ("vss", ["XW0"]), ("cn", ["XCT0"]), ("cx", ["XCB"]), ("vbt", ["XB4"]), ("bs", ["XBS"]),
+                 ("kb", ["XK"]), ("vbt", ["XF"]), ("pb", ["XB1"])]},
 ]
 
 # The vss spine runs down the left-hand side and those of the capacitor nets
@@ -449,14 +452,14 @@ def straps(row, side):
     return found
 
 
-def jumpers(out, lower, upper):
-    """Join the two tracks of each source node with one met1 jumper."""
+def jumpers(out, lower, upper, nets):
+    """Join the two tracks of each net with one met1 jumper."""
     # The jumper extends one of the net's own straps across the channels. It
     # goes where no strap of another net passes within metal spacing, which
     # spares the source nodes the long tracks out to a spine.
     obstacles = straps(lower, "up") + straps(upper, "down")
     extra = {}
-    for net in sorted(SOURCES):
+    for net in sorted(nets):
         low, high = lower["tracks"]["up"][net], upper["tracks"]["down"][net]
         candidates = [x for other, x, _, _ in obstacles if other == net]
         for x in candidates:
@@ -553,7 +556,8 @@ def build():
     for row in rows:
         for net in row["up_nets"] + row["down_nets"]:
             channels[net] += 1
-    joined = {net for net, count in channels.items() if count > 1 and net not in SOURCES} | {"vss", "vdd"}
+    joined = {net for net, count in channels.items() if count > 1 and net not in SOURCES | TAIL_SOURCES}
+    joined |= {"vss", "vdd"}
     joined |= {net for cap in CAPACITORS.values() for net in cap[:2]}
     cost = defaultdict(lambda: [0.0, 0.0])
     for row in rows:
@@ -573,7 +577,8 @@ def build():
     for row in rows:
         draw_row(out, row, spines)
     names = [row["name"] for row in rows]
-    extra = jumpers(out, rows[names.index("tail")], rows[names.index("pair")])
+    extra = jumpers(out, rows[names.index("tail")], rows[names.index("pair")], SOURCES)
+    extra |= jumpers(out, rows[names.index("bias")], rows[names.index("tail")], TAIL_SOURCES)
     reach = draw_channels(out, rows, spines, extra)
     draw_capacitors(out, cap_x, load["y"] + 1.0, spines, reach)
     for row in rows:
