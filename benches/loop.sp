@@ -99,11 +99,12 @@ option numdgt=9
 * power-up, tuning, freeze, HD3, hold
 save v(hd3_start) v(vdd) v(xdut.vctrl) v(busy) v(outp) v(outn) vdd#branch vdd_dig#branch
 save v(xdut.sel_p) v(xdut.rst_pa) v(xdut.rst_pb) v(xdut.sel_v) v(xdut.rst_va) v(xdut.rst_vb)
+save v(xdut.vcm) v(xdut.preset) v(xdut.sq) v(xdut.fp) v(xdut.fn)
 run
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
 wrdata schedule.txt v(hd3_start)
-wrdata tran.txt v(vdd) v(xdut.vctrl) v(busy) v(outp) v(outn) i(Vdd) i(Vdd_dig) v(xdut.sel_p) v(xdut.rst_pa) v(xdut.rst_pb) v(xdut.sel_v) v(xdut.rst_va) v(xdut.rst_vb)
+wrdata tran.txt v(vdd) v(xdut.vctrl) v(busy) v(outp) v(outn) i(Vdd) i(Vdd_dig) v(xdut.sel_p) v(xdut.rst_pa) v(xdut.rst_pb) v(xdut.sel_v) v(xdut.rst_va) v(xdut.rst_vb) v(xdut.vcm) v(xdut.preset) v(xdut.sq) v(xdut.fp) v(xdut.fn)
 let vend = v(xdut.vctrl)[length(time) - 1]
 echo "vctrl_v = $&vend"
 set vend_s = $&vend

@@ -39,7 +39,8 @@ def figures(folder, band, vdd, vdd_dig):
     tran = measure.read_wrdata(folder / "tran.txt", ["v(vdd)", "v(xdut.vctrl)", "v(busy)", "v(outp)", "v(outn)",
                                                        "i(vdd)", "i(vdd_dig)", "v(xdut.sel_p)", "v(xdut.rst_pa)",
                                                        "v(xdut.rst_pb)", "v(xdut.sel_v)", "v(xdut.rst_va)",
-                                                       "v(xdut.rst_vb)"])
+                                                       "v(xdut.rst_vb)", "v(xdut.vcm)", "v(xdut.preset)",
+                                                       "v(xdut.sq)", "v(xdut.fp)", "v(xdut.fn)"])
     time, vctrl = tran["time"], tran["v(xdut.vctrl)"]
     powered = measure.first_crossing(time, tran["v(vdd)"], 0.9 * vdd)
     freeze = measure.crossings(time, tran["v(busy)"], vdd_dig / 2, "fall")
@@ -51,6 +52,19 @@ def figures(folder, band, vdd, vdd_dig):
     found["settle_cycles"] = measure.clock_cycles(powered, measure.settle_time(time[time <= freeze], vctrl[time <= freeze],
                                                                                final, 0.01, powered), CLOCK_HZ)
     found["vctrl_ripple_pct"] = measure.window_ripple_pct(time, vctrl, freeze, STABILITY_PERIODS * times["period"])
+
+    # output common mode from the end of the last preset to the freeze
+    ends = measure.crossings(time, tran["v(xdut.preset)"], vdd / 2, "fall")
+    ends = ends[ends < freeze]
+    if not ends.size:
+        raise measure.MeasureError("the preset never ends before the freeze")
+    common = (tran["v(outp)"] + tran["v(outn)"]) / 2 - tran["v(xdut.vcm)"]
+    found["cm_excursion_mv"] = 1e3 * measure.largest_excursion(time, common, float(ends[-1]), freeze)
+
+    # ladder input's high level against vcm +- vdd/18 of the bias divider
+    high = measure.settled_high_level(time, tran["v(xdut.fp)"] - tran["v(xdut.fn)"], tran["v(xdut.sq)"], vdd / 2,
+                                      freeze - MODE_PERIODS * times["period"], freeze)
+    found["wave_high_error_pct"] = (high / (vdd / 9) - 1) * 100
 
     # supply power over the last 16 tuning periods
     start, end = freeze - STABILITY_PERIODS * times["period"], freeze

@@ -301,3 +301,39 @@ def fundamental_over_dc(time, value, frequency, start, cycles=1, points=256):
         raise MeasureError("the waveform has no DC component")
     fundamental = 2 * abs(np.mean(sample * np.exp(-2j * np.pi * frequency * (grid - start))))
     return float(fundamental / abs(mean))
+
+
+def largest_excursion(time, value, start, end):
+    """Signed value of the largest distance from zero over [start, end]."""
+    time, value = _series(time, value)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    grid = np.union1d(time[(time > start) & (time < end)], [start, end])
+    inside = np.interp(grid, time, value)
+    if inside.size < 3:
+        raise MeasureError("fewer than three points in the window")
+    return float(inside[np.argmax(np.abs(inside))])
+
+
+def settled_high_level(time, value, clock, level, start, end, settled=0.5):
+    """Mean of value over the last part of each half period in which clock is high.
+
+    Only whole high half periods inside [start, end] count; in each, the mean is
+    taken over its last `settled` fraction, after the edge has settled.
+    """
+    time, value = _series(time, value)
+    _, clock = _series(time, clock)
+    if not 0 < settled <= 1:
+        raise MeasureError(f"the settled fraction must lie in (0, 1], got {settled}")
+    rises = crossings(time, clock, level, "rise")
+    falls = crossings(time, clock, level, "fall")
+    levels = []
+    for rise in rises[(rises >= start) & (rises < end)]:
+        later = falls[falls > rise]
+        if not later.size or later[0] > end:
+            continue
+        fall = later[0]
+        levels.append(average(time, value, fall - settled * (fall - rise), fall))
+    if not levels:
+        raise MeasureError("no whole high half period in the window")
+    return float(np.mean(levels))

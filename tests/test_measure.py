@@ -261,3 +261,48 @@ def test_fundamental_over_dc_needs_a_mean():
     time = np.linspace(0, 2e-6, 2001)
     with pytest.raises(measure.MeasureError):
         measure.fundamental_over_dc(time, np.sin(2 * np.pi * 1e6 * time), 1e6, 0.5e-6)
+
+
+def test_largest_excursion_keeps_its_sign_in_both_orders():
+    time = np.linspace(0, 4e-6, 4001)
+    low = -0.045 * np.exp(-((time - 1e-6) / 50e-9) ** 2)
+    high = 0.030 * np.exp(-((time - 3e-6) / 50e-9) ** 2)
+    assert measure.largest_excursion(time, low + high, 0.5e-6, 4e-6) == pytest.approx(-0.045, rel=1e-3)
+    assert measure.largest_excursion(time, -low - high, 0.5e-6, 4e-6) == pytest.approx(0.045, rel=1e-3)
+
+
+def test_largest_excursion_reads_only_its_window():
+    time = np.linspace(0, 4e-6, 4001)
+    value = 0.4 * (time < 1e-6) + 0.01 * np.sin(2 * np.pi * 1e6 * time)
+    assert measure.largest_excursion(time, value, 2e-6, 4e-6) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_largest_excursion_fails_outside_the_waveform():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_excursion(time, np.zeros_like(time), 0.5e-6, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_excursion(time, np.zeros(50), 0.1e-6, 0.5e-6)
+
+
+def test_settled_high_level_skips_the_edge():
+    # The level is 0.1 V in the first half of each high half period and
+    # 0.2 V in the second, so only the settled half is read.
+    period = 1e-6
+    time = np.linspace(0, 10 * period, 200001)
+    clock = square(time, period, 0.1 * period)
+    phase = ((time - 0.1 * period) / period) % 1.0
+    value = np.where(phase < 0.25, 0.1, 0.2) * (clock > 0.9)
+    assert measure.settled_high_level(time, value, clock, 0.9, 2 * period, 9 * period) == pytest.approx(0.2, rel=1e-3)
+    assert measure.settled_high_level(time, value, clock, 0.9, 2 * period, 9 * period, 1.0) == \
+        pytest.approx(0.15, rel=1e-2)
+
+
+def test_settled_high_level_needs_a_whole_high_half_period():
+    period = 1e-6
+    time = np.linspace(0, 3 * period, 30001)
+    clock = square(time, period, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_high_level(time, clock, clock, 0.9, 0.6 * period, 0.9 * period)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_high_level(time, clock, clock, 0.9, 0.0, 3 * period, settled=0.0)
