@@ -31,8 +31,12 @@ Vtper  tper_node  0  {tper}
 * e = valley - peak/19 and the integrator's mean current over its last two
 * periods, and the chain's offset is the e at which that current is zero.
 * No third run near e = 0 is made, because the chain was found linear in e
-* to 0.02 mV over 8 mV (tuning bench, tt, band 4). 6.223 mV of e is 1 % of
-* cutoff on the ideal ladder.
+* to 0.02 mV over 8 mV (tuning bench, tt, band 4). The offset is referred to
+* cutoff through the slope of the loop's own wave: 6.223 mV of e is 1 % of
+* cutoff on the ideal ladder under the 200 mV step, whose output peaks at
+* 253.34 mV, and e scales with the output's peak. That peak is the one this
+* bench reads at lock on the real output node, scaled to the loop's own step
+* of vdd/9.
 .control
 set num_threads=1
 save outp outn vint#branch tper_node vdd
@@ -96,10 +100,14 @@ echo "e1_mv = $&e1_mv"
 echo "e2_mv = $&e2_mv"
 echo "gm_us = $&gm_us"
 
+* slope of the loop's own wave, mV of e for 1 % of cutoff
+let slope_mv_per_pct = 6.223 * dmax1/0.25334 * v(vdd)[0]/9/0.2
+echo "slope_mv_per_pct = $&slope_mv_per_pct"
+
 * a chain that integrates the wrong way has no lock point to refer to
 if gm_us > 0
   let e_offset_mv = (iout1 + iout2)/2/gm_us*1e9 - (e1_mv + e2_mv)/2
-  let cutoff_error_pct = e_offset_mv/6.223
+  let cutoff_error_pct = e_offset_mv/slope_mv_per_pct
   echo "sign_ok = 1"
   echo "e_offset_mv = $&e_offset_mv"
   echo "cutoff_error_pct = $&cutoff_error_pct"

@@ -39,28 +39,60 @@ XAM    amir     amir      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=10     L=1 
 XAO    vpreset  amir      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=10     L=1     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ matches XAM
 
 * divider, vcm and vcm +- vdd/18
-XR01  vdd   t1    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ 3 kOhm units, 34 uA
-XR02  t1    t2    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR03  t2    t3    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR04  t3    t4    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR05  t4    t5    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR06  t5    t6    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR07  t6    t7    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR08  t7    vhi   vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR09  vhi   vcm   vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR10  vcm   vlo   vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR11  vlo   b1    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR12  b1    b2    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR13  b2    b3    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR14  b3    b4    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR15  b4    b5    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR16  b5    b6    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR17  b6    b7    vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
-XR18  b7    vss   vss  sky130_fd_pr__res_high_po  W=1  L=8   $ matches XR01
+XR01  vdd   t1    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ 6 kOhm units, 17 uA, since the taps drive gates only
+XR02  t1    t2    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR03  t2    t3    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR04  t3    t4    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR05  t4    t5    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR06  t5    t6    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR07  t6    t7    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR08  t7    rhi   vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR09  rhi   vcm   vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR10  vcm   rlo   vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR11  rlo   b1    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR12  b1    b2    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR13  b2    b3    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR14  b3    b4    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR15  b4    b5    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR16  b5    b6    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR17  b6    b7    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR18  b7    vss   vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+
+* high level buffer
+* The ladder's input takes its charge from vhi at each rising edge and while
+* sq is high, and returns it to vcm, so vhi only sources. The capacitors carry
+* each edge, and a two-stage amplifier, far slower than the square wave,
+* holds the mean of vhi at the tap.
+XHT    ht       vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=1.2    L=2     nf=1  as=0.348   ad=0.348   ps=2.98    pd=2.98    $ 3 uA
+XHF    hm       vhi       hf      vss  sky130_fd_pr__nfet_01v8_lvt W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ feedback side, 16 um2 for about 1 mV of offset
+XHDF   hf       ht        vss  sky130_fd_pr__res_high_po  W=1  L=160   $ 60 kOhm, lowers gm for slew into the Miller capacitor
+XHR    ho       rhi       hr      vss  sky130_fd_pr__nfet_01v8_lvt W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ matches XHF
+XHDR   hr       ht        vss  sky130_fd_pr__res_high_po  W=1  L=160   $ matches XHDF
+XHM    hm       hm        vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=1      L=2     nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ strong inversion, little of the offset
+XHN    ho       hm        vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=1      L=2     nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ matches XHM
+XHO    vhi      ho        vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=8      L=1     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ about XHM's gate voltage at its current, so little systematic offset
+XHS    vhi      vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=4      L=2     nf=1  as=1.16    ad=1.16    ps=8.58    pd=8.58    $ 10 uA, well above the edges' 3 uA mean
+XHC    ho       vhi       sky130_fd_pr__cap_mim_m3_1  W=44.7  L=44.7   $ 4 pF, Miller
+
+* low level buffer, the complement of the high one
+* vlo only sinks, and an NMOS pair would starve its tail at vlo at ss_cold.
+XLT    lt       pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=3      L=2     nf=1  as=0.87    ad=0.87    ps=6.58    pd=6.58    $ 3 uA
+XLF    lm       vlo       lf      vdd  sky130_fd_pr__pfet_01v8_lvt W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ feedback side
+XLDF   lt       lf        vss  sky130_fd_pr__res_high_po  W=1  L=160   $ matches XHDF
+XLR    lo       rlo       lr      vdd  sky130_fd_pr__pfet_01v8_lvt W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ matches XLF
+XLDR   lt       lr        vss  sky130_fd_pr__res_high_po  W=1  L=160   $ matches XHDF
+XLM    lm       lm        vss     vss  sky130_fd_pr__nfet_01v8     W=1      L=2     nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ strong inversion
+XLN    lo       lm        vss     vss  sky130_fd_pr__nfet_01v8     W=1      L=2     nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ matches XLM
+XLO    vlo      lo        vss     vss  sky130_fd_pr__nfet_01v8     W=8      L=0.5   nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ about XLM's gate voltage at its current
+XLS    vlo      pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=10     L=2     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ 10 uA
+XLC    lo       vlo       sky130_fd_pr__cap_mim_m3_1  W=44.7  L=44.7   $ matches XHC
 
 * decoupling
-XCM   vcm   vss   sky130_fd_pr__cap_mim_m3_1  W=50  L=50   $ 5 pF, holds the levels against the switched gates
-XCH   vhi   vss   sky130_fd_pr__cap_mim_m3_1  W=50  L=50   $ matches XCM
-XCL   vlo   vss   sky130_fd_pr__cap_mim_m3_1  W=50  L=50   $ matches XCM
+* XCF takes each edge's charge from vhi and vlo at once, since the legs
+* load them in opposite senses, and so counts twice for their difference.
+XCM   vcm   vss   sky130_fd_pr__cap_mim_m3_1  W=50    L=50     $ 5 pF
+XCH   vhi   vss   sky130_fd_pr__cap_mim_m3_1  W=50    L=50     $ matches XCM
+XCL   vlo   vss   sky130_fd_pr__cap_mim_m3_1  W=50    L=50     $ matches XCM
+XCF   vhi   vlo   sky130_fd_pr__cap_mim_m3_1  W=70.7  L=70.7   $ 10 pF
 
 .ends
