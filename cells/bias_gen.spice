@@ -38,8 +38,8 @@ XAN    vpreset  vpreset   atail   vss  sky130_fd_pr__nfet_01v8     W=10     L=1 
 XAM    amir     amir      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=10     L=1     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ mirror pole far above 2 MHz
 XAO    vpreset  amir      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=10     L=1     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ matches XAM
 
-* divider, vcm and vcm +- vdd/18
-XR01  vdd   t1    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ 6 kOhm units, 17 uA, since the taps drive gates only
+* divider, vdd/2 and vdd/2 +- vdd/18
+XR01  vdd   t1    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ 6 kOhm units, 17 uA, since every tap drives gates only
 XR02  t1    t2    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
 XR03  t2    t3    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
 XR04  t3    t4    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
@@ -47,8 +47,8 @@ XR05  t4    t5    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
 XR06  t5    t6    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
 XR07  t6    t7    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
 XR08  t7    rhi   vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
-XR09  rhi   vcm   vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
-XR10  vcm   rlo   vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR09  rhi   rcm   vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
+XR10  rcm   rlo   vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
 XR11  rlo   b1    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
 XR12  b1    b2    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
 XR13  b2    b3    vss  sky130_fd_pr__res_high_po  W=1  L=16  $ matches XR01
@@ -86,6 +86,22 @@ XLN    lo       lm        vss     vss  sky130_fd_pr__nfet_01v8     W=1      L=2 
 XLO    vlo      lo        vss     vss  sky130_fd_pr__nfet_01v8     W=8      L=0.5   nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ about XLM's gate voltage at its current
 XLS    vlo      pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=10     L=2     nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ 10 uA
 XLC    lo       vlo       sky130_fd_pr__cap_mim_m3_1  W=44.7  L=44.7   $ matches XHC
+
+* common-mode buffer
+* The legs return their charge to vcm and take it back, but not in equal
+* amounts, and the difference through the divider moved vcm in tuning by
+* 10 to 17 mV, which the cells' common-mode loops follow. The buffer is the
+* high level's amplifier on the middle tap.
+XVT    mt       vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=1.2    L=2     nf=1  as=0.348   ad=0.348   ps=2.98    pd=2.98    $ 3 uA
+XVF    mm       vcm       mf      vss  sky130_fd_pr__nfet_01v8_lvt W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ feedback side
+XVDF   mf       mt        vss  sky130_fd_pr__res_high_po  W=1  L=160   $ matches XHDF
+XVR    mo       rcm       mr      vss  sky130_fd_pr__nfet_01v8_lvt W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ matches XVF
+XVDR   mr       mt        vss  sky130_fd_pr__res_high_po  W=1  L=160   $ matches XHDF
+XVM    mm       mm        vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=1      L=2     nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ strong inversion
+XVN    mo       mm        vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=1      L=2     nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ matches XVM
+XVO    vcm      mo        vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=8      L=1     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ as XHO
+XVS    vcm      vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=4      L=2     nf=1  as=1.16    ad=1.16    ps=8.58    pd=8.58    $ 10 uA, so vcm sinks as well as sources
+XVC    mo       vcm       sky130_fd_pr__cap_mim_m3_1  W=44.7  L=44.7   $ matches XHC
 
 * decoupling
 * XCF takes each edge's charge from vhi and vlo at once, since the legs
