@@ -1040,3 +1040,9 @@ bench at ss_cold without mismatch (`--samples 0`, commit ce1d05b) read a
 slope of 5.356 mV/% at band 4 and 5.191 mV/% at band 2 (56 and 48
 core-seconds), so its cutoff figures grow by 16 and 20% against the fixed
 6.223 mV/%; the 30-sample row was not rerun.
+
+The start-up bench on the circuits of commit 793f779 at the three corners,
+bands 0 and 4 (12 values, 54 core-seconds) read 0 to 1.69 us against the
+5 us limit (0 to 2.23 us before), and the ladder bench at ss_cold, band 4
+with the wave at 1.0 (88 core-seconds) read a ratio change of 3.73%, within
+the figures that ladder_swing already lists in signoff/pending.
