@@ -24,7 +24,7 @@
 .param tband     = {trst + 8*tclk}
 .param tlow      = {tband + (3 + 64 + 80)*tclk}
 .param thigh     = {tlow + (4 + 64 + 80)*tclk}
-.param tunelen   = {band == 0 ? 768 : (band <= 2 ? 512 : 256)}
+.param tunelen   = {band == 0 ? 768 : (band == 1 ? 512 : (band == 2 ? 384 : (band == 3 ? 256 : 192)))}
 .param tfreeze   = {tlow + (4 + 64 + tunelen)*tclk}
 .param ncycles   = {floor((tfreeze - trst)/tclk) + 12}
 .param tend      = {tfreeze + 400n}
@@ -121,7 +121,9 @@ wrdata schedule.txt v(tlow_n) v(thigh_n)
 wrdata tran.txt v(xdut.vctrl) v(busy) v(xdut.preset) v(xdut.dz)
 
 * V_ctrl after each event: its mean over the 8 tuning periods before the
-* next event, and the held value 200 ns after the freeze
+* next event or before the freeze. The held value itself is not read,
+* because the hold capacitor's return moves for about a microsecond after
+* the freeze and the run ends 400 ns after it.
 let period = v(period_n)[0]
 let tl = v(tlow_n)[0]
 let th = v(thigh_n)[0]
@@ -130,8 +132,8 @@ let th0 = th - 8*period
 meas tran v_band avg v(xdut.vctrl) from=$&tl0 to=$&tl
 meas tran v_low avg v(xdut.vctrl) from=$&th0 to=$&th
 meas tran tbusy when v(busy)=0.8 fall=last
-let tsample = tbusy + 200n
-meas tran v_high find v(xdut.vctrl) at=$&tsample
+let tb0 = tbusy - 8*period
+meas tran v_high avg v(xdut.vctrl) from=$&tb0 to=$&tbusy
 echo "vctrl_band_change_v = $&v_band"
 echo "vctrl_low_start_v = $&v_low"
 echo "vctrl_high_start_v = $&v_high"

@@ -16,7 +16,7 @@
 .param tclk      = {1/35.328e6}
 .param ratio     = {pow(2, 5 - band)}
 .param trst      = 300n
-.param tunelen   = {band == 0 ? 768 : (band == 1 ? 512 : (band == 2 ? 384 : 256))}
+.param tunelen   = {band == 0 ? 768 : (band == 1 ? 512 : (band == 2 ? 384 : (band == 3 ? 256 : 192)))}
 .param tfreeze   = {trst + (8 + 64 + tunelen)*tclk}
 .param ncycles   = {floor((tfreeze - trst)/tclk) + 12}
 .param thd3      = {tfreeze + 1u}
@@ -99,7 +99,7 @@ option numdgt=9
 * power-up, tuning, freeze, HD3, hold
 save v(hd3_start) v(vdd) v(xdut.vctrl) v(busy) v(outp) v(outn) vdd#branch vdd_dig#branch
 save v(xdut.sel_p) v(xdut.rst_pa) v(xdut.rst_pb) v(xdut.sel_v) v(xdut.rst_va) v(xdut.rst_vb)
-save v(xdut.vcm) v(xdut.preset) v(xdut.sq) v(xdut.fp) v(xdut.fn)
+save v(xdut.vcm) v(xdut.preset) v(xdut.sq) v(xdut.fp) v(xdut.fn) v(xdut.vref_hold)
 run
 let timepoints = length(time)
 echo "timepoints = $&timepoints"
@@ -111,7 +111,15 @@ set vend_s = $&vend
 meas tran tbusy when v(busy)=0.9 fall=last
 let tsample = tbusy + 200n
 meas tran vfreeze find v(xdut.vctrl) at=$&tsample
-set vfreeze_s = $&vfreeze
+
+* The hold capacitor keeps V_ctrl against its return, which moves for about
+* a microsecond after the freeze as the mode changes, so the value held just
+* after the freeze is taken against the return's level at the end.
+meas tran retfreeze find v(xdut.vref_hold) at=$&tsample
+let retend = v(xdut.vref_hold)[length(time) - 1]
+let vheld = vfreeze - retfreeze + retend
+echo "vctrl_held_v = $&vheld"
+set vfreeze_s = $&vheld
 
 * normal mode at the held value, every output of the sequencer low
 alterparam rtie = 1e6

@@ -335,9 +335,15 @@ def run(corner):
     gain, transimpedances = chain_gain(corner, probe, tuning["peak"], tuning["valley"])
     seen_mv = 1e3 * tuning["current"] / gain
     model = loop.Loop(ladder, band, tuning["amplitude"], probe, seen_mv, top, preset)
+    # A loop with no lock in the usable range ends at one end of it, and only
+    # its cutoff there is given.
     lock = model.lock_v()
+    figures["locked"] = int(lock is not None)
     if lock is None:
-        raise BenchError("the loop has no lock in the usable V_ctrl range")
+        rest = model.rest_v()
+        figures.update({"vpreset_v": preset, "vctrl_small_signal_v": probe, "vctrl_rest_v": rest,
+                        "cutoff_error_pct": model.cutoff_error_pct(rest)})
+        return figures
     edge = ladder.dead_zone_edge(lock)
     sensitivity = ladder.sensitivity_pct_per_v(lock)
     slope = model.slope_mv_per_pct(lock)

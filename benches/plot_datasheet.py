@@ -24,8 +24,8 @@ CORNERS = ["ss_cold", "tt", "ff_hot"]
 
 def run_folder(spec, corner, band):
     """The loop bench's folder of one corner and band, capacitors at 1.0 and no other setting."""
-    found = [folder for folder in sorted((spec / "loop").glob(f"{corner}_band_{band}.0*"))
-             if folder.name in (f"{corner}_band_{band}.0_cap_scale_1.0", f"{corner}_cap_scale_1.0_band_{band}.0")]
+    names = {f"{corner}_band_{band}{point}_cap_scale_1.0" for point in ("", ".0")}
+    found = [folder for folder in sorted((spec / "loop").glob(f"{corner}_*")) if folder.name in names]
     if len(found) != 1:
         raise measure.MeasureError(f"expected one loop run for {corner}, band {band} under {spec}, found {len(found)}")
     return found[0]

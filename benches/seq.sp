@@ -14,7 +14,7 @@
 .param tclk     = {1/fclk}
 .param band_run = {min(band, 4)}
 .param period   = {pow(2, 5 - band_run)}
-.param tunelen  = {band_run == 0 ? 768 : (band_run == 1 ? 512 : (band_run == 2 ? 384 : 256))}
+.param tunelen  = {band_run == 0 ? 768 : (band_run == 1 ? 512 : (band_run == 2 ? 384 : (band_run == 3 ? 256 : 192)))}
 .param t_release = {5*tclk + 0.3*tclk}
 .param t_request = {t_release + (64 + tunelen + 30)*tclk}
 .param t_drop    = {t_request + (64 + tunelen + 40)*tclk}
@@ -168,7 +168,10 @@ if nb gt 4
   let nb = 4
 end
 let per = 32/(2^nb)
-let tunelen = 256
+let tunelen = 192
+if per gt 2
+  let tunelen = 256
+end
 if per gt 4
   let tunelen = 384
 end

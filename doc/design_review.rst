@@ -115,7 +115,10 @@ following table with the same columns.
      - Serious
      - A fixed-seed mismatch bench for the cell offset at ss_cold, held to
        1.4 mV (1 sigma), its value fed to the model.
-     - Not built yet; listed in signoff/pending.
+     - Project row gm_offset_mismatch (gm_offset bench, in signoff/pending),
+       and the model bench's ladder-offset term in its Monte Carlo
+       (model.ladder_offset_sigma_mv; the model_budgets entry of
+       signoff/pending).
    * - R2.2
      - The output pins carry no defined next-stage load, and 0.42 pF per leg
        more than assumed raises the ripple past 0.8 dB.
@@ -312,3 +315,92 @@ the following table. A row still unmet names its entry in signoff/pending.
      - Moderate
      - Every deck saves only what its measures read.
      - CI's time, recorded in the design notes.
+
+5 Review of the corners work
+============================
+
+The corners work was read as netlists, design notes and waveforms of its own
+clean-clone sign-off run, and one more reviewer, who had only the
+specification, the plan and the landed design, worked cases through it by
+reading and arithmetic. The findings continue the numbering and are given in
+the following table. A row still unmet names its entry in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - Below about 0.8 V the cell's gm falls to its own output conductance
+       and the loop has a second stable state: one Monte Carlo sample at
+       ss_cold, band 4 locked at V_ctrl 0.66 V, 96.9% low.
+     - Serious
+     - dz_det, a replica of the degeneration device at a copy of the pair's
+       source in the band's own segment mix, flags V_ctrl in the dead zone,
+       and the sequencer restarts the preset when the flag is high in TUNE.
+       Nothing clamps the integrator's output.
+     - Acquisition bench rows acquisition_low_start, acquisition_high_start
+       and acquisition_limiter_current at every corner, band 4; dz bench
+       rows dz_margin and dz_trip_cutoff with the planted fault
+       dz_replica_on_vss; the sequencer's testbench (the flag in every
+       state); `make montecarlo` (design notes, section 16).
+   * - DR23
+     - The cells' tail line charged slowly at power-up and collapsed at a
+       band change, and at ss_cold, band 4 the output common mode swung from
+       406 mV below to 214 mV above vcm after the preset.
+     - Serious
+     - Segments switched in the tails' sources, so the tail line carries the
+       same load in every band, a booster that charges the line within about
+       0.5 us, and a device that holds each cell's loads on while it charges,
+       so that every node comes to vcm from above.
+     - Project row cm_excursion (+-50 mV from the end of the preset to the
+       freeze) in every locked loop run, and acquisition_band_change at
+       every corner.
+   * - DR24
+     - vhi and vlo were unbuffered divider taps, so the tuning wave sagged
+       under the ladder's input charge (179 mV at the output at ss_cold,
+       band 4, against 228 mV), and the offset bench divided by a fixed
+       slope.
+     - Moderate
+     - vhi, vlo and vcm buffered, with 10 pF across the levels. The offset
+       bench refers its offsets through the slope of the loop's own wave at
+       its corner.
+     - Project row wave_high_error (+-2% of vdd/9) in every locked loop run;
+       cutoff_mismatch.
+   * - DR25
+     - C_hold returned to vss, so 1% of supply after the freeze moved the
+       cutoff 2.4%.
+     - Serious
+     - C_hold returns to src_ref, a follower copy of the pair's source
+       potential.
+     - Project row hold_supply (hold_supply bench, +-0.5% for each 1% of
+       supply) at every corner.
+   * - DR26
+     - The sign-off run held about 14,200 core-seconds and took 36 minutes on
+       8 cores; the model's and acquisition runs were still to come.
+     - Moderate
+     - One acquisition run a corner that tunes from both ends and changes
+       the band, the band-2 tuning phase cut from 512 to 384 clock cycles,
+       and CI prints its wall time and the CPU seconds of each sign-off run.
+     - CI's printed time, recorded in the design notes (section 9).
+   * - DR27
+     - The extracted cells carry most of each node's capacitance, so the
+       response's shape rests on the cells' own capacitance: 0.84 dB of
+       ripple at tt and ff_hot, band 2, and 0.86 to 0.95 dB at three
+       crossings.
+     - Serious
+     - None yet. A cell with a smaller parasitic share (smaller tails at a
+       higher density, or a cascode under the pair) has not been drawn.
+     - The ripple rows, in signoff/pending with their attempts.
+   * - DR28
+     - No bench printed the figures that the model needs.
+     - Moderate
+     - The model's command bench simulates its blocks through the corner's
+       header and netlist, and only its agreement rows run a closed loop.
+     - model_agreement, and the project row model_cutoff at every corner,
+       which the planted fault rstring_middle_unit_long moves.
+

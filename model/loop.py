@@ -32,7 +32,7 @@ HARMONICS = 19
 # cycles later.
 POWER_UP_CYCLES = 15.4
 PRESET_CYCLES = 64
-TUNE_CYCLES = (768, 512, 384, 256, 256)
+TUNE_CYCLES = (768, 512, 384, 256, 192)
 
 # Each extreme is read from 0.32 T after it for one period, so the
 # integrator sees it 0.82 T late on average; the ladder's group delay at
@@ -209,6 +209,19 @@ class Loop:
             return None
         index = falls[np.argmin(np.abs(grid[falls] - self.preset_v))]
         return float(brentq(lambda v: self.error_mv(v, offset_mv), grid[index], grid[index + 1], xtol=1e-7))
+
+    def rest_v(self, offset_mv=0.0):
+        """V_ctrl where the loop comes to rest: its lock, or else the end of the range that e drives it to.
+
+        With no lock the integrator runs V_ctrl to the top of the usable range
+        while e stays positive there, and otherwise down to the bottom of the
+        points, into the dead zone.
+        """
+        found = self.lock_v(offset_mv)
+        if found is not None:
+            return found
+        low, high = float(self.ladder.vctrl[0]), min(self.top_v, float(self.ladder.vctrl[-1]))
+        return high if self.error_mv(high, offset_mv) > 0 else low
 
     def cutoff_error_pct(self, vctrl):
         return float(100 * (self.ladder.cutoff(vctrl) / target_hz(self.band) - 1))

@@ -38,13 +38,14 @@ module tune_seq (
   localparam logic [10:0] PRESET_CYCLES = 11'd64;
 
   // TUNE in clock cycles: 24 periods at band 0, 32 at band 1, 48 at band 2,
-  // where the loop settles slowest at ss_cold, and 256 cycles above
+  // where the loop settles slowest at ss_cold, 64 at band 3 and 96 at band 4
   function automatic logic [10:0] tune_length(input logic [2:0] n);
     case (n)
       3'd0:    tune_length = 11'd768;
       3'd1:    tune_length = 11'd512;
       3'd2:    tune_length = 11'd384;
-      default: tune_length = 11'd256;
+      3'd3:    tune_length = 11'd256;
+      default: tune_length = 11'd192;
     endcase
   endfunction
 

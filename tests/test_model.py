@@ -96,6 +96,13 @@ def test_lock_outside_the_range_is_none():
     assert linear_loop(offset_mv=2000.0).lock_v() is None
 
 
+def test_loop_without_lock_rests_at_the_end_that_e_drives_it_to():
+    # a large positive error raises V_ctrl to the top, a negative one lowers it to the bottom
+    assert linear_loop(offset_mv=2000.0).rest_v() == pytest.approx(1.45)
+    assert linear_loop(offset_mv=-2000.0).rest_v() == pytest.approx(0.95)
+    assert linear_loop(offset_mv=3.0).rest_v() == pytest.approx(1.202, abs=1e-6)
+
+
 def test_dead_zone_edge_is_the_tangent_intercept():
     # cutoff f0 (1 + 3 (V - 1.2)) reaches zero at 1.2 - 1/3 V
     model = linear_loop()

@@ -37,7 +37,8 @@ module tune_seq_ref (
     if (n == 0)      return 768;
     else if (n == 1) return 512;
     else if (n == 2) return 384;
-    else             return 256;
+    else if (n == 3) return 256;
+    else             return 192;
   endfunction
 
   function automatic int legal(input int n);
