@@ -28,9 +28,9 @@ HOLD_SECONDS = 10e-3
 HARMONICS = 19
 
 # Sequencer timing, in clock cycles. The loop bench releases reset 210 ns
-# (7.4 cycles) after the supply reaches 90%, and the preset starts eight
-# cycles later.
-POWER_UP_CYCLES = 15.4
+# (7.4 cycles) after the supply reaches 90%, the clock starts with it, and
+# the preset starts on the fifth clock edge.
+POWER_UP_CYCLES = 11.4
 PRESET_CYCLES = 64
 TUNE_CYCLES = (768, 512, 384, 256, 192)
 
