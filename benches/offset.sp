@@ -26,7 +26,7 @@ Vtper  tper_node  0  {tper}
 *----------------------------------------------------------------
 * Measure
 *----------------------------------------------------------------
-* One transient with V_ctrl at the small-signal lock for ten periods and
+* One transient with V_ctrl at the small-signal lock for six periods and
 * 30 mV below it for four. Each segment gives the output node's own error
 * e = valley - peak/19 and the integrator's mean current over its last two
 * periods, and the chain's offset is the e at which that current is zero.
@@ -45,18 +45,18 @@ op
 let tp = v(tper_node)
 let fpole = 1/(tp*1.105*1.682)
 let hi_v = v(vdd) - 0.3
-let t8 = 8*tp
-let t10 = 10*tp
-let t10e = 10*tp + tp/64
-let t12 = 12*tp
-let t14 = 14*tp
+let ta0 = 4*tp
+let ta1 = 6*tp
+let tdrop = 6*tp + tp/64
+let tb0 = 8*tp
+let tb1 = 10*tp
 let tstep = tp/256
 set fpole = $&fpole
-set t8 = $&t8
-set t10 = $&t10
-set t10e = $&t10e
-set t12 = $&t12
-set t14 = $&t14
+set ta0 = $&ta0
+set ta1 = $&ta1
+set tdrop = $&tdrop
+set tb0 = $&tb0
+set tb1 = $&tb1
 set tstep = $&tstep
 set lo = 0.6
 set hi = $&hi_v
@@ -80,17 +80,17 @@ let v2 = v1 - 0.03
 set v1 = $&v1
 set v2 = $&v2
 
-set wave = "0 $v1 $t10 $v1 $t10e $v2 $t14 $v2"
+set wave = "0 $v1 $ta1 $v1 $tdrop $v2 $tb1 $v2"
 alter @vctrl[pwl] = [ $wave ]
 alter @vint[pwl] = [ $wave ]
-tran $tstep $t14 0 $tstep
+tran $tstep $tb1 0 $tstep
 let vd = v(outp) - v(outn)
-meas tran dmax1 max vd from=$t8 to=$t10
-meas tran dmin1 min vd from=$t8 to=$t10
-meas tran iout1 avg vint#branch from=$t8 to=$t10
-meas tran dmax2 max vd from=$t12 to=$t14
-meas tran dmin2 min vd from=$t12 to=$t14
-meas tran iout2 avg vint#branch from=$t12 to=$t14
+meas tran dmax1 max vd from=$ta0 to=$ta1
+meas tran dmin1 min vd from=$ta0 to=$ta1
+meas tran iout1 avg vint#branch from=$ta0 to=$ta1
+meas tran dmax2 max vd from=$tb0 to=$tb1
+meas tran dmin2 min vd from=$tb0 to=$tb1
+meas tran iout2 avg vint#branch from=$tb0 to=$tb1
 let e1 = dmin1 - dmax1/19
 let e2 = dmin2 - dmax2/19
 let gm_us = (iout2 - iout1)/(e2 - e1)*1e6

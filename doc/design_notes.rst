@@ -1407,3 +1407,70 @@ bands 0 and 4 (12 values, 54 core-seconds) read 0 to 1.69 us against the
 5 us limit (0 to 2.23 us before), and the ladder bench at ss_cold, band 4
 with the wave at 1.0 (88 core-seconds) read a ratio change of 3.73%, within
 the figures that ladder_swing already lists in signoff/pending.
+
+15 Integration, the held value after the freeze and the run's cost
+===================================================================
+
+The dead-zone flag, the source-referred hold, the source-switched tail line,
+the buffered wave, the loop model and the sequencer's testbench and flow were
+first signed off together in a fresh clone of commit 19bd043 (`.ci/run` on 8
+cores). Its spec check met model_agreement (0.05% at band 2, 1.51% at band
+4), every tuned_cutoff, cutoff_mismatch (|mean| + 3 sigma 2.24%), settle (197
+cycles at most), hd3, power (7.80 mW), startup and every new row, and it
+showed the failures below.
+
+1. **A held value read on its return's transient.** drift read 2.23% at
+   ff_hot, band 4 and tuning_mode_error_typ 2.47% at tt, band 4. Both compare
+   normal-mode responses with the held node tied to the V_ctrl read 200 ns
+   after the freeze, and in those runs V_ctrl (against ground) rose by 5 to
+   10 mV over the first 200 ns after the freeze and came back within about
+   1 us, because the hold capacitor's return, src_ref, follows vcm as the
+   mode changes. The charge on the capacitor fixes V_ctrl against its return,
+   not against ground. The loop bench now takes the held value as V_ctrl
+   less the return at that instant plus the return's settled level at the end
+   of the run, which is the level that the operating point gives it. In
+   development runs of the loop bench on the working tree before commit
+   7df5e3c (band 4 still tuning 256 cycles) drift read 0.005% at tt and
+   0.072% at ff_hot, and the tuning-mode error 0.57% and 0.06%. The
+   acquisition bench reads its top-start lock as the mean over the last eight
+   tuning periods before the freeze, like its other two events, because its
+   run ends 400 ns after the freeze.
+2. **A planted fault that crashed the bench.** rstring_middle_unit_long was
+   not caught, because at tt, band 2 the model found no lock in the usable
+   range and the bench exited with an error, which is no catch. A loop with no
+   lock now ends, in the model, at the end of the range that its error drives
+   V_ctrl to, and the bench prints the cutoff there.
+3. **A signed agreement.** The model bench printed the model's cutoff less the
+   loop's as model.agreement_pct, which the locked row bounds from above only.
+   It now prints the size of the difference, and the signed one beside it
+   (model.model_minus_loop_pct).
+
+**Cost.** The spec check of that run took 3,426 s of wall time and 22,041 s
+user plus 159 s system CPU on 8 cores, against 15,000 core-seconds. From the
+run folders' times its runs split as follows: 27 loop runs 12,745 s, 60
+offset samples 2,469 s, nine model runs 2,325 s (the two with the closed loop
+1,240 s), three acquisition runs 1,776 s, the ladder bench 722 s, the tuning
+bench 454 s, and the other benches 840 s. Three changes shorten the closed
+loops, and every row keeps its runs.
+
+- The tuning phase at band 2 is 384 clock cycles (48 periods) in place of 512.
+  At tt, band 2 on the circuits of commit 26c8d3a, the loop bench took 16,131
+  timepoints in place of 20,351, settled in 56 cycles and tuned to -0.01%
+  (-0.45% with 512 cycles).
+- The tuning phase at band 4 is 192 clock cycles (96 periods) in place of 256.
+  At tt, band 4 on the circuits of commit 19bd043 with the held-value
+  correction above, it took 16,016 timepoints in place of 19,695, and the
+  tuned cutoff moved from +0.61% to +0.63%. The slowest settling in CI at
+  band 4 had been 140 cycles (ss_cold, capacitors at 1.2) and at the slow,
+  hot crossing 168 cycles, and the freeze now falls about 267 cycles after the
+  supply reaches 90%.
+- The closed-loop decks (loop and acquisition) run at reltol 2e-3. In the
+  same pair of runs it took 13,818 timepoints in place of 16,016 and moved the
+  held V_ctrl by 0.6 mV, the tuned cutoff from +0.63% to +0.80% and HD3 from
+  -43.87 to -43.26 dBc. The time-step check of section 9 had moved V_ctrl by
+  the same 0.6 mV.
+- The offset bench settles for four periods in place of eight before its
+  first reading, so a sample runs ten periods in place of fourteen. On two
+  fixed-seed samples at ss_cold, band 4 (development runs) the chain's
+  cutoff error read +0.352% and +0.444% against +0.357% and +0.438% with
+  fourteen periods.
