@@ -171,3 +171,42 @@ group V (the differential valley) resets over 0 to 0.25 T and is read from
 0.75 T, with T the square wave's period and t = 0 at its rising edge. At band
 4 a quarter period is half a clock cycle, so the sequencer uses both clock
 edges there.
+
+4 Operating conditions
+======================
+
+The conditions under which the figures below hold are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Nominal
+   * - Supply vdd and vdd_dig
+     - 1.62 to 1.98 V
+     - 1.8 V
+   * - Temperature
+     - 0 to 85 C
+     - 27 C
+   * - Reference current into ibias
+     - 10 uA
+     - 10 uA
+   * - Clock
+     - 35.328 MHz
+     - 35.328 MHz
+   * - Next-stage load on each output
+     - 0.1 to 0.3 pF
+     - 0.2 pF
+   * - MIM capacitors of the ladder
+     - 0.8 to 1.2 times nominal
+     - 1.0
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss devices, 1.62 V, 0 C,
+resistors and capacitors high) and ff_hot (ff devices, 1.98 V, 85 C,
+resistors and capacitors low). The loop also runs at three crossings of these
+ranges in CI: ss at 1.62 V and 85 C, ff at 1.98 V and 0 C, and ff at 1.62 V
+and 85 C. The crossings with the passives at the opposite extreme run outside
+CI (`make crossings`).

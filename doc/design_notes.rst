@@ -1474,3 +1474,184 @@ loops, and every row keeps its runs.
   fixed-seed samples at ss_cold, band 4 (development runs) the chain's
   cutoff error read +0.352% and +0.444% against +0.357% and +0.438% with
   fourteen periods.
+
+16 Monte Carlo run with the dead-zone flag
+==========================================
+
+`make montecarlo` ran the closed loop at ss_cold, band 4 (1.62 V, 0 C,
+capacitors at 1.0) with 30 fixed-seed mismatch samples of every block, the
+ladder included, on the circuits of commit 7df5e3c with the tuning phase at
+192 cycles and reltol 2e-3. Every sample locked: the tuned cutoff ran from
++0.47% to +3.41% (mean +2.09%, sigma 0.86%, |mean| + 3 sigma 4.67% against
+the specification's 5%), the held V_ctrl from 1.092 to 1.128 V, settling
+from 128 to 157 clock cycles, and the output common mode stayed within 28 mV
+of vcm after the preset. Sample 16, which had locked at 0.66 V on the
+circuits of commit 1d4ba41, tuned to +1.00%. The nominal run read +2.53%. The
+samples' figures are given in the following table (cutoff error in %, held
+V_ctrl in V, settling in clock cycles, largest common-mode distance from vcm
+after the preset in mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 22 24
+
+   * - Sample
+     - Cutoff, %
+     - V_ctrl, V
+     - Settle, cycles
+     - Common mode, mV
+   * - nominal
+     - +2.53
+     - 1.1031
+     - 125
+     - -16.7
+   * - 1
+     - +2.78
+     - 1.1228
+     - 129
+     - +16.0
+   * - 2
+     - +2.91
+     - 1.1185
+     - 140
+     - -12.0
+   * - 3
+     - +2.72
+     - 1.1039
+     - 137
+     - -17.7
+   * - 4
+     - +1.69
+     - 1.1005
+     - 153
+     - -13.2
+   * - 5
+     - +2.40
+     - 1.1283
+     - 156
+     - -10.5
+   * - 6
+     - +2.29
+     - 1.0983
+     - 145
+     - +17.4
+   * - 7
+     - +1.61
+     - 1.1235
+     - 146
+     - -14.8
+   * - 8
+     - +0.83
+     - 1.1076
+     - 145
+     - -20.2
+   * - 9
+     - +0.59
+     - 1.0984
+     - 137
+     - -11.0
+   * - 10
+     - +2.62
+     - 1.0968
+     - 147
+     - +16.9
+   * - 11
+     - +2.08
+     - 1.1134
+     - 148
+     - +9.7
+   * - 12
+     - +3.41
+     - 1.1138
+     - 129
+     - -16.3
+   * - 13
+     - +2.75
+     - 1.1083
+     - 149
+     - +23.8
+   * - 14
+     - +0.47
+     - 1.1143
+     - 134
+     - -17.3
+   * - 15
+     - +3.33
+     - 1.1139
+     - 157
+     - -27.8
+   * - 16
+     - +1.00
+     - 1.0919
+     - 141
+     - +19.4
+   * - 17
+     - +2.04
+     - 1.0968
+     - 139
+     - -21.3
+   * - 18
+     - +1.17
+     - 1.1154
+     - 144
+     - -12.4
+   * - 19
+     - +2.13
+     - 1.1157
+     - 141
+     - +18.5
+   * - 20
+     - +3.36
+     - 1.1114
+     - 128
+     - +17.9
+   * - 21
+     - +0.49
+     - 1.1149
+     - 132
+     - -24.1
+   * - 22
+     - +2.02
+     - 1.1028
+     - 135
+     - -14.4
+   * - 23
+     - +2.88
+     - 1.1175
+     - 130
+     - -19.7
+   * - 24
+     - +1.67
+     - 1.1030
+     - 139
+     - +19.2
+   * - 25
+     - +2.09
+     - 1.0996
+     - 137
+     - -25.4
+   * - 26
+     - +2.89
+     - 1.1166
+     - 145
+     - -14.6
+   * - 27
+     - +2.66
+     - 1.0982
+     - 129
+     - -10.3
+   * - 28
+     - +2.67
+     - 1.1075
+     - 145
+     - +17.4
+   * - 29
+     - +1.75
+     - 1.0973
+     - 151
+     - +16.3
+   * - 30
+     - +1.32
+     - 1.1061
+     - 141
+     - +14.3
