@@ -100,8 +100,9 @@ Rperiod  period_n 0  1meg
 Xdut     inp inn outp outn ibias clk rst_n tune band0 band1 band2
 +        busy band_err vdd vdd_dig 0  frisk_gyrator
 
-* reltol of 2e-3, as in the loop bench, where it moved the held V_ctrl by
-* 0.6 mV at tt, band 4 (0.17% of cutoff) for 14% fewer timepoints.
+* reltol of 2e-3 takes 14% fewer timepoints. In the loop bench at tt, band 4
+* it moved the held V_ctrl by 0.6 mV (0.17% of cutoff), and this bench reads
+* no distortion, which it does corrupt.
 .option klu xtrtol=7 reltol=2e-3
 .tran 1n {tend} 0 20u
 

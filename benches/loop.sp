@@ -84,9 +84,9 @@ Rtie     tie      xdut.vctrl  {rtie}  noisy=0
 Xdut     inp inn outp outn ibias clk rst_n tune band0 band1 band2
 +        busy band_err vdd vdd_dig 0  frisk_gyrator
 
-* reltol of 2e-3 in place of 1e-3 takes 14% fewer timepoints; at tt, band 4
-* it moved the held V_ctrl by 0.6 mV (0.17% of cutoff) and HD3 by 0.6 dB.
-.option klu xtrtol=7 reltol=2e-3
+* reltol stays at 1e-3: at 2e-3 HD3 read 4 to 7 dB apart at ff_hot and
+* ss_cold, band 4, with the held V_ctrl within 1 mV.
+.option klu xtrtol=7
 .tran 1n {tend} 0 20u
 
 *----------------------------------------------------------------

@@ -1655,3 +1655,29 @@ after the preset in mV).
      - 1.1061
      - 141
      - +14.3
+
+17 Second integration run
+=========================
+
+A fresh clone of commit cc22cce (`.ci/run` on 8 cores) took 2,572 s of wall
+time and 16,841 s user plus 139 s system CPU for the spec check, against
+22,200 s for commit 19bd043. drift (0.07% at ff_hot, band 4) and
+tuning_mode_error_typ now held, and every sample of the model's fault left
+model_cutoff's range (-95.6 to -12.8%). Two failures were new.
+
+1. **HD3 corrupted by reltol.** hd3 read -37.90 dBc at ff_hot, band 4
+   (-42.19 in the run of commit 19bd043), hd3_fast_hot_low -38.82 (-45.85)
+   and ss_cold -50.62 (-45.73), while the held V_ctrl of each run lay within
+   1 mV of the earlier one. A development run of the loop bench at ff_hot,
+   band 4 on the same commit with reltol back at 1e-3 read -42.23 dBc. The
+   third harmonic of the 150 mVpp test tone is about 1 mV, at the size of
+   the convergence tolerance of 2e-3 on a node near 1 V. The loop deck runs
+   at reltol 1e-3 again; the acquisition deck, which reads no distortion,
+   keeps 2e-3. A try that stopped the transient after the freeze, set
+   reltol to 1e-3 and resumed did not serve: the option kept its value on
+   resume, and the stop condition held again at once.
+2. **A planted fault that no longer applied.** The patch band2_tune_short
+   carried the tuning table's old last line as context and failed to apply
+   after band 4's length changed, which the sign-off reports as an error of
+   the fault, not a catch. It is rebuilt on the present table, and on a
+   patched copy the sequencer's testbench counts 300 mismatches.
