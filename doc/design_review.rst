@@ -384,9 +384,12 @@ the following table. A row still unmet names its entry in signoff/pending.
        8 cores; the model's and acquisition runs were still to come.
      - Moderate
      - One acquisition run a corner that tunes from both ends and changes
-       the band, the band-2 tuning phase cut from 512 to 384 clock cycles,
-       and CI prints its wall time and the CPU seconds of each sign-off run.
-     - CI's printed time, recorded in the design notes (section 9).
+       the band, tuning phases cut from 512 to 384 clock cycles at band 2 and
+       from 256 to 192 at band 4, a shorter offset bench, and CI prints its
+       wall time and the CPU seconds of each sign-off run. The run still
+       takes more than 15,000 core-seconds.
+     - CI's printed time, recorded in the design notes (sections 15 and 17);
+       the ci_budget entry of signoff/pending.
    * - DR27
      - The extracted cells carry most of each node's capacitance, so the
        response's shape rests on the cells' own capacitance: 0.84 dB of
