@@ -90,7 +90,7 @@ signoff:
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high
 
 crossings: build
-	$(SIGNOFF) sim benches/sweeps/crossings.toml gm detector startup ladder tuning vhold \
+	$(SIGNOFF) sim benches/sweeps/crossings.toml gm detector startup ladder tuning vhold bias \
 	    --corner $(CROSSINGS) --samples 0 -j $(CORES) --out build/crossings/blocks
 	for crossing in ss_hot:85:1.62 ff_cold:0:1.98 ff_hot_low:85:1.62 ss_passives_low:0:1.62 ff_passives_high:85:1.98; do \
 	    corner=$${crossing%%:*}; rest=$${crossing#*:}; temp=$${rest%%:*}; supply=$${rest#*:}; \

@@ -6,6 +6,7 @@
 * Include
 *----------------------------------------------------------------
 .include ../netlist/frisk_gyrator.spice
+.include ref_source.spice
 
 *----------------------------------------------------------------
 * Parameters
@@ -39,8 +40,8 @@
 *----------------------------------------------------------------
 Vdd      vdd      0  {vdd}
 Vdd_dig  vdd_dig  0  {vdd_dig}
-Vref     vref     0  {vdd}
-Iref     vref     ibias  10u
+Iref     feed     0  10u
+Xref     ibias    feed  vdd  ref_source
 
 *----------------------------------------------------------------
 * Clock, reset, band

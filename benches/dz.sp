@@ -9,13 +9,15 @@
 * Include
 *----------------------------------------------------------------
 .include ../netlist/ladder.spice
+.include ref_source.spice
 
 *----------------------------------------------------------------
 * Force
 *----------------------------------------------------------------
 Vdd    vdd    0      {vdd}
 Vdz    vdd_dz 0      {vdd}
-Iref   vdd    ibias  10u
+Iref   feed   0      10u
+Xref   ibias  feed   vdd  ref_source
 Vctrl  vctrl  0      1.0
 Vfc    fcv    0      {1.104 * pow(2, band)}
 

@@ -6,6 +6,7 @@
 * Include
 *----------------------------------------------------------------
 .include ../netlist/frisk_gyrator.spice
+.include ref_source.spice
 
 *----------------------------------------------------------------
 * Parameters
@@ -27,8 +28,8 @@
 Vdd      vdd      0  DC {vdd} PWL(0 {vdd} {tup} {vdd} {tup + 100n} {vdd*(1 + step)}
 +                                 {tdown} {vdd*(1 + step)} {tdown + 200n} {vdd*(1 - step)})
 Vdd_dig  vdd_dig  0  {vdd_dig}
-Vref     vref     0  {vdd}
-Iref     vref     ibias  10u
+Iref     feed     0  10u
+Xref     ibias    feed  vdd  ref_source
 
 *----------------------------------------------------------------
 * Pins: reset held, so the sequencer stays in HOLD, normal mode

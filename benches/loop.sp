@@ -6,6 +6,7 @@
 * Include
 *----------------------------------------------------------------
 .include ../netlist/frisk_gyrator.spice
+.include ref_source.spice
 
 *----------------------------------------------------------------
 * Parameters
@@ -30,8 +31,9 @@
 *----------------------------------------------------------------
 Vdd      vdd      0  DC {vdd} PWL(0 0 100n {vdd})
 Vdd_dig  vdd_dig  0  DC {vdd_dig} PWL(0 0 100n {vdd_dig})
-Vref     vref     0  {vdd}
-Iref     vref     ibias  10u
+* The reference comes up with the supply, from a mirror on vdd.
+Iref     feed     0  PWL(0 0 100n 10u)
+Xref     ibias    feed  vdd  ref_source
 
 *----------------------------------------------------------------
 * Clock, reset, band

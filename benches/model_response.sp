@@ -6,6 +6,7 @@
 * Include
 *----------------------------------------------------------------
 .include ../netlist/frisk_gyrator.spice
+.include ref_source.spice
 
 *----------------------------------------------------------------
 * Parameters
@@ -20,8 +21,8 @@
 * HOLD and normal mode, as in the loop bench's .ac.
 Vdd      vdd      0  {vdd}
 Vdd_dig  vdd_dig  0  {vdd_dig}
-Vref     vref     0  {vdd}
-Iref     vref     ibias  10u
+Iref     feed     0  10u
+Xref     ibias    feed  vdd  ref_source
 Vclk     clk      0  0
 Vrst     rst_n    0  0
 Vtune    tune     0  0

@@ -7,6 +7,7 @@
 *----------------------------------------------------------------
 .include ../netlist/ladder.spice
 .include ../netlist/tuning.spice
+.include ref_source.spice
 
 *----------------------------------------------------------------
 * Parameters
@@ -21,8 +22,8 @@
 * Supplies, reference and band
 *----------------------------------------------------------------
 Vdd    vdd    0  {vdd}
-Vref   vref   0  {vdd}
-Iref   vref   ibias  10u
+Iref   feed   0  10u
+Xref   ibias  feed  vdd  ref_source
 Ven0   en0    0  {vdd}
 Ven1   en1    0  {band >= 1 ? vdd : 0}
 Ven2   en2    0  {band >= 2 ? vdd : 0}

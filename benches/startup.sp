@@ -11,13 +11,15 @@
 * Include
 *----------------------------------------------------------------
 .include ../netlist/ladder.spice
+.include ref_source.spice
 
 *----------------------------------------------------------------
 * Force
 *----------------------------------------------------------------
 * The reference current ramps with the supply, as the pin's source would.
 Vdd    vdd    0      pwl(0 0 {ramp} {vdd})
-Iref   vdd    ibias  pwl(0 0 {ramp} 10u)
+Iref   feed   0      pwl(0 0 {ramp} 10u)
+Xref   ibias  feed   vdd  ref_source
 Vctrl  vctrl  0      pwl(0 0 {ramp} {vctrl})
 
 * band decode, from the supply
