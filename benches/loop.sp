@@ -32,7 +32,7 @@
 Vdd      vdd      0  DC {vdd} PWL(0 0 100n {vdd})
 Vdd_dig  vdd_dig  0  DC {vdd_dig} PWL(0 0 100n {vdd_dig})
 * The reference comes up with the supply, from a mirror on vdd.
-Iref     feed     0  PWL(0 0 100n 10u)
+Iref     feed     0  DC 10u PWL(0 0 100n 10u)
 Xref     ibias    feed  vdd  ref_source
 
 *----------------------------------------------------------------

@@ -5,7 +5,10 @@
 + seg_enb4 vbn ibint vcm vpreset vhi vlo vdd vss
 
 * reference diode
-XP     ibias    vdd       vbn     vss  sky130_fd_pr__nfet_01v8     W=2      L=0.15  nf=1  as=0.58    ad=0.58    ps=4.58    pd=4.58    $ pin series device, always on
+* XP holds the bias back while the supply is too low for the cells' stacks.
+* With the full bias at 1.4 V, ss, 0 C, the cells' common-mode loops fall
+* into a relaxation cycle, which a slow supply ramp carries up to 1.57 V.
+XP     ibias    vdd       vbn     vss  sky130_fd_pr__nfet_01v8_lvt W=6      L=0.15  nf=1  as=1.74    ad=1.74    ps=12.58   pd=12.58   $ drops 13 mV at ss, 1.62 V, 0 C, and passes the full 10 uA from about 1.53 V there
 XN     vbn      vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=4      L=2     nf=1  as=1.16    ad=1.16    ps=8.58    pd=8.58    $ shared vbn diode, 10 uA
 
 * pmos reference
@@ -25,9 +28,11 @@ XI4    leg4     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=8      L=2 
 XS4    ibint    seg_enb4  leg4    vdd  sky130_fd_pr__pfet_01v8     W=1      L=0.15  nf=1  as=0.29    ad=0.29    ps=2.58    pd=2.58    $ leg switch
 
 * preset, tracks the degeneration device
+* The copy lands below the lock at ss_cold, where the loop is slowest, and
+* above it at ff_hot, where the loop is fastest, so it is fed to lean high.
 XF     vdd      vcm       srep    vss  sky130_fd_pr__nfet_01v8_lvt W=10     L=0.5   nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ one input unit at its own density
 XT     srep     vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ follower and diode current
-XC     vdio     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=16     L=2     nf=1  as=4.64    ad=4.64    ps=32.6    pd=32.6    $ 16 uA into the tracking diode
+XC     vdio     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=18     L=2     nf=1  as=5.22    ad=5.22    ps=36.6    pd=36.6    $ 18 uA into the tracking diode: 11 to 13 mV under lock at ss_cold, 73 to 87 mV over at ff_hot
 XD     vdio     vdio      srep    vss  sky130_fd_pr__nfet_01v8_lvt W=4.3    L=3.5   nf=1  as=1.25    ad=1.25    ps=9.18    pd=9.18    $ degeneration copy at its lock overdrive
 
 * preset buffer, unity gain
