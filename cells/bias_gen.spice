@@ -32,7 +32,7 @@ XS4    ibint    seg_enb4  leg4    vdd  sky130_fd_pr__pfet_01v8     W=1      L=0.
 * above it at ff_hot, where the loop is fastest, so it is fed to lean high.
 XF     vdd      vcm       srep    vss  sky130_fd_pr__nfet_01v8_lvt W=10     L=0.5   nf=1  as=2.9     ad=2.9     ps=20.6    pd=20.6    $ one input unit at its own density
 XT     srep     vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=8      L=2     nf=1  as=2.32    ad=2.32    ps=16.6    pd=16.6    $ follower and diode current
-XC     vdio     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=18     L=2     nf=1  as=5.22    ad=5.22    ps=36.6    pd=36.6    $ 18 uA into the tracking diode: 11 to 13 mV under lock at ss_cold, 73 to 87 mV over at ff_hot
+XC     vdio     pref      vdd     vdd  sky130_fd_pr__pfet_01v8_lvt W=17.5   L=2     nf=1  as=5.075   ad=5.075   ps=35.58   pd=35.58   $ 17.5 uA into the tracking diode: 21 to 23 mV under lock at ss_cold, 59 to 73 mV over at ff_hot
 XD     vdio     vdio      srep    vss  sky130_fd_pr__nfet_01v8_lvt W=4.3    L=3.5   nf=1  as=1.25    ad=1.25    ps=9.18    pd=9.18    $ degeneration copy at its lock overdrive
 
 * preset buffer, unity gain
