@@ -1681,3 +1681,111 @@ model_cutoff's range (-95.6 to -12.8%). Two failures were new.
    after band 4's length changed, which the sign-off reports as an error of
    the fault, not a catch. It is rebuilt on the present table, and on a
    patched copy the sequencer's testbench counts 300 mismatches.
+
+18 Reference input starved at ss_cold
+=====================================
+
+Every bench that fed ibias used an ideal 10 uA source, which is free to
+raise the pin above the supply. bias_gen's series device XP (nfet_01v8,
+W = 2, L = 0.15 um, gate on vdd) needed the pin at 2.73 V to pass 10 uA at
+ss, 1.62 V, 0 C, where vbn sits at 0.78 V and the device's threshold is
+raised by its source voltage. The benches now take the reference from a
+PMOS mirror on vdd (benches/ref_source.spice, two pfet_01v8 of W = 32,
+L = 4 um, the diode fed 10 uA, so the copy holds 0.4% from 0.7 to 1.2 V at
+1.62 V), and the bias bench holds the pin's current within 1% of 10 uA
+and its headroom above 0.5 V at each corner with the temperature at 0, 27
+and 85 C and the supply at 1.62, 1.8 and 1.98 V (rows ref_current and
+ref_headroom, 27 runs a corner). The loop bench's reference ramps with the
+supply and has a DC value of 10 uA for its operating point and .ac.
+
+**The fault from the real source.** On the circuits of commit 8b7d589 the
+bias bench read -26.5% at ss_cold (7.35 uA, the pin at 1.53 V) and -0.93%
+at tt, 0 C, 1.62 V. Development loop runs at ss_cold with the mirror read,
+at band 4, 2.39 to 2.43 dB of ripple, a tuned cutoff of +4.29%, a
+tuning-mode error of +3.82% and 182 settling cycles, and at band 2, 366
+settling cycles and 1.73% of V_ctrl ripple.
+
+**XP is needed at low supply.** With XP removed and the pin on the diode,
+the start-up bench at ss_cold, band 4 read 5.91 us on the 100 us ramp
+against 5 us (6.32 us with the ideal source, 0 with the old XP). Runs of
+the same deck with the supply held at one level after a 100 ns ramp showed
+the cause: with the full bias at 1.40 V the ladder's common modes swung
+between 0.33 and 0.75 V with a period of about 630 ns and no differential
+part, while from 1.45 V up they settled. On the slow ramp the cycle, once
+started, lasted until vdd reached about 1.57 V. The old XP, fed from the
+ideal source, had held vbn 40 to 90 mV low through that part of the ramp.
+XP is now an nfet_01v8_lvt of W = 6, L = 0.15 um. In a development sweep
+of the device with the mirror at ss, 0 C it drops 13 mV at 1.62 V, passes
+9.6 uA at 1.50 V and 4.6 uA at 1.40 V, and at tt and ff, 0 C it passes
+the full current from 1.45 and 1.40 V. Widths of 4 and 6 um both brought the slow
+ramp at ss_cold, band 4 to 0 us. The pin now sits at 0.72 to 0.80 V, and
+the bias bench reads -0.30 to +0.07% and at least 0.82 V of headroom, at
+the three corners and at the crossings of temperature and supply (`signoff
+sim`, also at the crossing corners of benches/sweeps/crossings.toml, where
+the passives do not reach the pin).
+
+**Settling at ss_cold, band 2.** With the new XP and the real source the
+loop at ss_cold read 213 cycles at band 2 (limit 200) and 139 at band 4,
+against 197 at band 2 on commit 8b7d589 with the ideal source. Decks that
+stopped the same run at 8 us and saved the bias lines read the V_ctrl
+waveform of the full runs within 1 cycle of settling. From the real source
+vbn reaches 0.53 V at 0.3 us, against 0.75 V from the ideal source, which
+had charged it from the start of the ramp. vcm, vhi and vlo rise to 1.57,
+1.56 and 1.36 V at power-up, because the output stages conduct before
+their amplifiers are biased, and slew back over 2.5 to 4 us, so vpreset
+comes down late and the preset ends before V_ctrl reaches it. V_ctrl then
+falls from -2.3% to -6.8% of its final value in the first 30 cycles of
+TUNE and returns with a time constant of about 50 cycles. Two attempts on
+the levels' buffers were not kept: in the stopped decks three times the
+output stages' sink current read 236 cycles, and that with twice the first
+stages' tails 211.
+The levels then settled by 2.2 us, but V_ctrl went to the preset, which
+lay 52 mV (4.7%) below the lock, and returned from there.
+
+The preset error is the lever. vpreset follows the device corners but not
+the lock's own spread: in the loop runs it lay 48 to 52 mV under the lock at
+ss_cold, where the loop is slowest, and 21 to 36 mV over it at ff_hot, where
+it is fastest. The dz bench put vpreset at 1.054, 1.072, 1.091 and 1.113 V at
+ss_cold for 16, 17, 18 and 19 uA into the tracking diode XD (1.177, 1.197,
+1.219 and 1.245 V at tt, 1.329, 1.353, 1.380 and 1.415 V at ff_hot). A
+stopped deck at ss_cold, band 2 read 165 cycles with 19 uA.
+
+With 18 uA the loop bench (`signoff sim`, each corner at its own
+temperature and supply, capacitors at 1.0) read 188 cycles at ss_cold, band
+2, 127 at band 4, 108 and 103 at tt and 144 and 103 at ff_hot, with the
+tuned cutoff, ripple and held V_ctrl as before. The CI run of that commit
+(b622ef2) then failed loop_stability_typ at tt, band 0 (0.535% against
+0.5%). There vpreset lay 56 mV over the lock, and V_ctrl, which starts 5.7%
+high after the preset, was still settling through the last 16 tuning
+periods (from +0.24% at cycle 320 to -0.33% at 440, with the freeze at
+843). Loop runs at 17 and 17.5 uA read 0.384% and 0.417% at tt, band 0
+(0.358% and 0.364% at band 1), and 198 and 191 cycles at ss_cold, band 2.
+XC now gives 17.5 uA, which puts vpreset 21 to 23 mV under the lock at
+ss_cold and 59 to 73 mV over it at ff_hot. The two rows now leave 9 cycles
+and 0.08% of margin, so a further gain at ss_cold needs a faster loop there
+or a preset that tracks the capacitors, not a larger shift.
+
+The start-up, ladder and dz benches at the three corners read as before
+with 18 uA (start-up 0 to 1.79 us, dz margin 212.5 to 248.1 mV). The
+start-up bench at the five crossing corners, run with 16 uA, which it does
+not use, read 0 to 4.68 us, the most at ff, 1.62 V, 85 C, band 4.
+
+**Sign-off run.** A fresh clone of commit 4178868 (`.ci/run` on 8 cores)
+ended in SIGNOFF OPEN for signoff/filter.toml and SIGNOFF PASS for
+signoff/gm_cell.toml. settle read 100 to 191 cycles (191 at ss_cold, band 2,
+131 at band 4), loop_stability_typ 0.23 to 0.42%, the tuned cutoff -3.66 to
++0.64% at tt over the five bands and -1.94 to +3.03% at bands 2 and 4 over
+the corners and capacitors, and ripple 0.49 to 0.77 dB at band 4 and 0.81
+to 0.87 dB at band 2, which stays in signoff/pending. ref_current read
+-0.30 to +0.07% and ref_headroom 0.82 to 1.26 V, with the pin at 0.72 to
+0.80 V. The rows that failed are those that signoff/pending lists.
+tuning_mode_error now misses at ss_cold, band 4 with the capacitors at 1.2
+alone (+2.53%), and settle_slow_hot reads 344 cycles at band 2.
+
+The spec check took 3,668 s of wall time and 23,684 s user plus 172 s
+system CPU, and CI 3,814 s in all (signoff/gm_cell.toml 106 s). The run of
+commit b622ef2 had taken 4,417 s and 28,422 s. The 27 loop runs of commit
+4178868 took about 510 s each with eight at once, against 320 to 390 s for
+the same deck in the development runs above with at most six, at the same
+timepoint counts. The bias bench's 27 runs take about 6 s in all. The
+ci_budget entry of signoff/pending carries these figures.

@@ -406,4 +406,10 @@ the following table. A row still unmet names its entry in signoff/pending.
        header and netlist, and only its agreement rows run a closed loop.
      - model_agreement, and the project row model_cutoff at every corner,
        which the planted fault rstring_middle_unit_long moves.
+   * - DR29
+     - ibias fed from a mirror on vdd at ss_cold takes 7.35 uA, and
+       band 4 ripples 2.4 dB.
+     - Serious
+     - XP an nfet_01v8_lvt of W = 6 um, and 17.5 uA into the preset diode.
+     - Rows ref_current, ref_headroom and settle.
 
