@@ -111,6 +111,9 @@ A tuning phase consists of PRESET, in which V_ctrl is driven from vpreset, a
 copy of the degeneration device near its lock, and TUNE, in which the
 integrator drives V_ctrl. The square wave and the detector schedule run
 through both, and the freeze at the end of TUNE returns the filter to HOLD.
+The +-5% holds for a tuning phase run at the present supply and temperature.
+The held cutoff follows the supply but not the temperature, so a tuning phase
+must be requested after the temperature changes.
 
 A tuning phase starts on the release of rst_n, on a rising edge of tune and
 on a change of band[2:0]. A request during a tuning phase restarts it, and a
