@@ -1691,8 +1691,8 @@ W = 2, L = 0.15 um, gate on vdd) needed the pin at 2.73 V to pass 10 uA at
 ss, 1.62 V, 0 C, where vbn sits at 0.78 V and the device's threshold is
 raised by its source voltage. The benches now take the reference from a
 PMOS mirror on vdd (benches/ref_source.spice, two pfet_01v8 of W = 32,
-L = 4 um, the diode fed 10 uA, so the copy holds 0.4% from 0.7 to 1.2 V at
-1.62 V), and the bias bench holds the pin's current within 1% of 10 uA
+L = 4 um, the diode fed 10 uA, so the copy stays within 0.4% of 10 uA for
+a pin at 0.7 to 0.9 V at 1.62 V), and the bias bench holds the pin's current within 1% of 10 uA
 and its headroom above 0.5 V at each corner with the temperature at 0, 27
 and 85 C and the supply at 1.62, 1.8 and 1.98 V (rows ref_current and
 ref_headroom, 27 runs a corner). The loop bench's reference ramps with the
