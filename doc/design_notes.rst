@@ -1787,5 +1787,8 @@ system CPU, and CI 3,814 s in all (signoff/gm_cell.toml 106 s). The run of
 commit b622ef2 had taken 4,417 s and 28,422 s. The 27 loop runs of commit
 4178868 took about 510 s each with eight at once, against 320 to 390 s for
 the same deck in the development runs above with at most six, at the same
-timepoint counts. The bias bench's 27 runs take about 6 s in all. The
-ci_budget entry of signoff/pending carries these figures.
+timepoint counts. The bias bench's 27 runs take about 6 s in all. At
+23,857 CPU-seconds a 2-core machine would need more than three hours for
+the spec check alone, against the 120 minutes allowed for the whole of CI,
+so that limit is not met. The ci_budget entry of signoff/pending carries
+these figures.

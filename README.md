@@ -48,7 +48,7 @@ The IP's pins are given in the following table.
 | clk | in | 35.328 MHz clock |
 | rst_n | in | Asynchronous reset, active low. Its release starts a tuning phase |
 | tune | in | Tuning request, taken on a synchronized rising edge |
-| band[2:0] | in | n, 0 to 4. A change starts a tuning phase |
+| band[2:0] | in | n, 0 to 4. A change starts a tuning phase. A value above 4 is taken as 4 |
 | busy | out | High from the start of the preset to the freeze |
 | band_err | out | High while band[2:0] is above 4 |
 
