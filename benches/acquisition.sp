@@ -48,7 +48,9 @@ Xref     ibias    feed  vdd  ref_source
 *----------------------------------------------------------------
 Vclk     clk_src  0  PULSE(0 {vdd_dig} {trst} 0.5n 0.5n {tclk/2 - 0.5n} {tclk} {ncycles})
 Rclk     clk_src  clk  50
-Vrst     rst_src  0  PWL(0 0 {trst - 20n} 0 {trst - 19n} {vdd_dig})
+* rst_n is high at the operating points after the run, where reset would
+* preset V_ctrl.
+Vrst     rst_src  0  DC {vdd_dig} PWL(0 0 {trst - 20n} 0 {trst - 19n} {vdd_dig})
 Rrst     rst_src  rst_n  1k
 Vtune    tune     0  0
 * band 0 until tband, then the band under test; bstart sets that band for

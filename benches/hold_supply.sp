@@ -32,10 +32,12 @@ Iref     feed     0  10u
 Xref     ibias    feed  vdd  ref_source
 
 *----------------------------------------------------------------
-* Pins: reset held, so the sequencer stays in HOLD, normal mode
+* Pins: clock stopped, so the sequencer stays in HOLD, normal mode
 *----------------------------------------------------------------
+* rst_n is high, since reset would preset V_ctrl. The sequencer's model
+* starts in HOLD and, with the clock stopped, stays there.
 Vclk     clk      0  0
-Vrst     rst_n    0  0
+Vrst     rst_n    0  {vdd_dig}
 Vtune    tune     0  0
 Vband0   b0_src   0  {vdd_dig*(band - 2*floor(band/2))}
 Vband1   b1_src   0  {vdd_dig*(floor(band/2) - 2*floor(band/4))}

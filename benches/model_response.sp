@@ -23,8 +23,9 @@ Vdd      vdd      0  {vdd}
 Vdd_dig  vdd_dig  0  {vdd_dig}
 Iref     feed     0  10u
 Xref     ibias    feed  vdd  ref_source
+* rst_n is high, since reset would preset V_ctrl.
 Vclk     clk      0  0
-Vrst     rst_n    0  0
+Vrst     rst_n    0  {vdd_dig}
 Vtune    tune     0  0
 Vband0   b0_src   0  {vdd_dig*(band - 2*floor(band/2))}
 Vband1   b1_src   0  {vdd_dig*(floor(band/2) - 2*floor(band/4))}

@@ -46,7 +46,7 @@ Vband_ref band_ref  0  {band}
 *----------------------------------------------------------------
 Vclk    clk_src  0  PULSE(0 {vdd_dig} {0.5*tclk} 100p 100p {0.5*tclk - 100p} {tclk})
 Rclk    clk_src  clk  50
-Vrst    rst_src  0  PWL(0 0  {t_release} 0  {t_release + 100p} {vdd_dig})
+Vrst    rst_src  0  DC {vdd_dig} PWL(0 0  {t_release} 0  {t_release + 100p} {vdd_dig})
 Rrst    rst_src  rst_n  50
 Vtune   tune_src 0  PWL(0 0  {t_request} 0  {t_request + 100p} {vdd_dig}  {t_drop} {vdd_dig}  {t_drop + 100p} 0)
 Rtune   tune_src tune  50
@@ -186,7 +186,8 @@ let t_end = time[length(time) - 1]
 
 * preset and tuning length, first phase
 meas tran t_pre_on  when v(preset)=$&vh rise=1
-meas tran t_pre_off when v(preset)=$&vh fall=1
+* preset is also high through reset, so its end is taken after its rise
+meas tran t_pre_off when v(preset)=$&vh fall=1 td=$&t_pre_on
 meas tran t_busy_off when v(busy)=$&vh fall=1
 let preset_cycles = (t_pre_off - t_pre_on)/tclk
 let tune_cycles = (t_busy_off - t_pre_off)/tclk

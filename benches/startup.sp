@@ -2,57 +2,66 @@
 * startup.sp    ladder and bias start-up, fast and slow supply ramps
 *================================================================
 
-.param band = 4
+.param band      = 4
 .param cap_scale = 1.0
-.param vctrl = 1.07
-.param ramp = 100n
+.param vdd_dig   = {vdd}
+.param ramp      = 100n
 
 *----------------------------------------------------------------
 * Include
 *----------------------------------------------------------------
-.include ../netlist/ladder.spice
+.include ../netlist/frisk_gyrator.spice
 .include ref_source.spice
 
 *----------------------------------------------------------------
-* Force
+* Supplies and reference
 *----------------------------------------------------------------
 * The reference current ramps with the supply, as the pin's source would.
-Vdd    vdd    0      pwl(0 0 {ramp} {vdd})
-Iref   feed   0      pwl(0 0 {ramp} 10u)
-Xref   ibias  feed   vdd  ref_source
-Vctrl  vctrl  0      pwl(0 0 {ramp} {vctrl})
+Vdd      vdd      0  pwl(0 0 {ramp} {vdd})
+Vdd_dig  vdd_dig  0  pwl(0 0 {ramp} {vdd_dig})
+Iref     feed     0  pwl(0 0 {ramp} 10u)
+Xref     ibias    feed  vdd  ref_source
 
-* band decode, from the supply
-Ben0   en0    0      v = v(vdd)
-Ben1   en1    0      v = {band >= 1 ? 1 : 0} * v(vdd)
-Ben2   en2    0      v = {band >= 2 ? 1 : 0} * v(vdd)
-Ben3   en3    0      v = {band >= 3 ? 1 : 0} * v(vdd)
-Ben4   en4    0      v = {band >= 4 ? 1 : 0} * v(vdd)
-Venb0  enb0   0      0
-Benb1  enb1   0      v = {band >= 1 ? 0 : 1} * v(vdd)
-Benb2  enb2   0      v = {band >= 2 ? 0 : 1} * v(vdd)
-Benb3  enb3   0      v = {band >= 3 ? 0 : 1} * v(vdd)
-Benb4  enb4   0      v = {band >= 4 ? 0 : 1} * v(vdd)
+*----------------------------------------------------------------
+* Clock, reset, band
+*----------------------------------------------------------------
+* Reset stays low and the clock stopped, so the sequencer holds every
+* control in HOLD and V_ctrl sits on the hold capacitor as it powers up.
+Vclk     clk_src  0  0
+Rclk     clk_src  clk    50
+Vrst     rst_src  0  0
+Rrst     rst_src  rst_n  1k
+Vtune    tune_src 0  0
+Rtune    tune_src tune   1k
+Bband0   b0_src   0  v = {band - 2*floor(band/2)} * v(vdd_dig)
+Bband1   b1_src   0  v = {floor(band/2) - 2*floor(band/4)} * v(vdd_dig)
+Bband2   b2_src   0  v = {floor(band/4)} * v(vdd_dig)
+Rband0   b0_src   band0  1k
+Rband1   b1_src   band1  1k
+Rband2   b2_src   band2  1k
 
-* input at vcm through the source resistance
-Rinp   vcm    inp    1k
-Rinn   vcm    inn    1k
+* inputs at mid-supply through the source resistance
+Bin      vin      0  v = v(vdd)/2
+Rinp     vin      inp    100
+Rinn     vin      inn    100
 
 *----------------------------------------------------------------
 * DUT
 *----------------------------------------------------------------
-XBIAS  ibias  en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn ibint vcm vpreset vhi vlo vdd 0 bias_gen
-XLAD   inp    inn   outp  outn  vctrl  vcm  en0 en1 en2 en3 en4 enb0 enb1 enb2 enb3 enb4 vbn vdd 0 ladder
-XINT   ibint  ibint  0  0  sky130_fd_pr__nfet_01v8  W=4  L=2  nf=1  as=1.16 ad=1.16 ps=8.58 pd=8.58
-Cnextp outp   0      0.2p
-Cnextn outn   0      0.2p
+Cloadp   outp     0  0.2p
+Cloadn   outn     0  0.2p
+Xdut     inp inn outp outn ibias clk rst_n tune band0 band1 band2
++        busy band_err vdd vdd_dig 0  frisk_gyrator
+
+.option klu
 
 *----------------------------------------------------------------
 * Measure
 *----------------------------------------------------------------
 .control
 set num_threads=1
-save vdd vcm xlad.n1p xlad.n1n xlad.s2p xlad.s2n xlad.n3p xlad.n3n outp outn
+save vdd xdut.vcm xdut.xladder.n1p xdut.xladder.n1n xdut.xladder.s2p xdut.xladder.s2n
++ xdut.xladder.n3p xdut.xladder.n3n outp outn
 
 * A node counts as started once its common mode, taken against vcm, stays
 * within 20 mV of its final value, and its differential within 5 mV, so a
@@ -62,21 +71,21 @@ save vdd vcm xlad.n1p xlad.n1n xlad.s2p xlad.s2n xlad.n3p xlad.n3n outp outn
 * fast ramp, 100 ns
 tran 10n 10u 0 20n uic
 let t90 = 0.9 * 100e-9
-let cm1 = (v(xlad.n1p) + v(xlad.n1n)) / 2
-let cm2 = (v(xlad.s2p) + v(xlad.s2n)) / 2
-let cm3 = (v(xlad.n3p) + v(xlad.n3n)) / 2
+let cm1 = (v(xdut.xladder.n1p) + v(xdut.xladder.n1n)) / 2
+let cm2 = (v(xdut.xladder.s2p) + v(xdut.xladder.s2n)) / 2
+let cm3 = (v(xdut.xladder.n3p) + v(xdut.xladder.n3n)) / 2
 let cm4 = (v(outp) + v(outn)) / 2
-let d1 = cm1 - v(vcm)
+let d1 = cm1 - v(xdut.vcm)
 let out1 = abs(d1 - d1[length(time) - 1]) gt 0.02
-let d2 = cm2 - v(vcm)
+let d2 = cm2 - v(xdut.vcm)
 let out2 = abs(d2 - d2[length(time) - 1]) gt 0.02
-let d3 = cm3 - v(vcm)
+let d3 = cm3 - v(xdut.vcm)
 let out3 = abs(d3 - d3[length(time) - 1]) gt 0.02
-let d4 = cm4 - v(vcm)
+let d4 = cm4 - v(xdut.vcm)
 let out4 = abs(d4 - d4[length(time) - 1]) gt 0.02
-let x1 = v(xlad.n1p) - v(xlad.n1n)
-let x2 = v(xlad.s2p) - v(xlad.s2n)
-let x3 = v(xlad.n3p) - v(xlad.n3n)
+let x1 = v(xdut.xladder.n1p) - v(xdut.xladder.n1n)
+let x2 = v(xdut.xladder.s2p) - v(xdut.xladder.s2n)
+let x3 = v(xdut.xladder.n3p) - v(xdut.xladder.n3n)
 let x4 = v(outp) - v(outn)
 let dif1 = abs(x1 - x1[length(time) - 1]) gt 0.005
 let dif2 = abs(x2 - x2[length(time) - 1]) gt 0.005
@@ -95,21 +104,21 @@ alterparam ramp = 100u
 reset
 tran 100n 110u 0 200n uic
 let t90 = 0.9 * 100e-6
-let cm1 = (v(xlad.n1p) + v(xlad.n1n)) / 2
-let cm2 = (v(xlad.s2p) + v(xlad.s2n)) / 2
-let cm3 = (v(xlad.n3p) + v(xlad.n3n)) / 2
+let cm1 = (v(xdut.xladder.n1p) + v(xdut.xladder.n1n)) / 2
+let cm2 = (v(xdut.xladder.s2p) + v(xdut.xladder.s2n)) / 2
+let cm3 = (v(xdut.xladder.n3p) + v(xdut.xladder.n3n)) / 2
 let cm4 = (v(outp) + v(outn)) / 2
-let d1 = cm1 - v(vcm)
+let d1 = cm1 - v(xdut.vcm)
 let out1 = abs(d1 - d1[length(time) - 1]) gt 0.02
-let d2 = cm2 - v(vcm)
+let d2 = cm2 - v(xdut.vcm)
 let out2 = abs(d2 - d2[length(time) - 1]) gt 0.02
-let d3 = cm3 - v(vcm)
+let d3 = cm3 - v(xdut.vcm)
 let out3 = abs(d3 - d3[length(time) - 1]) gt 0.02
-let d4 = cm4 - v(vcm)
+let d4 = cm4 - v(xdut.vcm)
 let out4 = abs(d4 - d4[length(time) - 1]) gt 0.02
-let x1 = v(xlad.n1p) - v(xlad.n1n)
-let x2 = v(xlad.s2p) - v(xlad.s2n)
-let x3 = v(xlad.n3p) - v(xlad.n3n)
+let x1 = v(xdut.xladder.n1p) - v(xdut.xladder.n1n)
+let x2 = v(xdut.xladder.s2p) - v(xdut.xladder.s2n)
+let x3 = v(xdut.xladder.n3p) - v(xdut.xladder.n3n)
 let x4 = v(outp) - v(outn)
 let dif1 = abs(x1 - x1[length(time) - 1]) gt 0.005
 let dif2 = abs(x2 - x2[length(time) - 1]) gt 0.005

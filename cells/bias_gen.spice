@@ -6,9 +6,11 @@
 
 * reference diode
 * XP holds the bias back while the supply is too low for the cells' stacks.
-* With the full bias at 1.4 V, ss, 0 C, the cells' common-mode loops fall
-* into a relaxation cycle, which a slow supply ramp carries up to 1.57 V.
-XP     ibias    vdd       vbn     vss  sky130_fd_pr__nfet_01v8_lvt W=6      L=0.15  nf=1  as=1.74    ad=1.74    ps=12.58   pd=12.58   $ drops 13 mV at ss, 1.62 V, 0 C, and passes the full 10 uA from about 1.53 V there
+* With the full bias the ladder's common mode falls into a relaxation cycle
+* at 1.1 to 1.3 V at ff, 85 C and at 1.40 V at ss, 0 C, which a slow supply
+* ramp carries up to about 1.56 V. Its long channel narrows the spread of
+* its turn-on between those corners.
+XP     ibias    vdd       vbn     vss  sky130_fd_pr__nfet_01v8_lvt W=5      L=2     nf=1  as=1.45    ad=1.45    ps=10.58   pd=10.58   $ 10 uA from 1.56 V at ss, 0 C, and under 4 uA below 1.25 V at ff, 85 C
 XN     vbn      vbn       vss     vss  sky130_fd_pr__nfet_01v8     W=4      L=2     nf=1  as=1.16    ad=1.16    ps=8.58    pd=8.58    $ shared vbn diode, 10 uA
 
 * pmos reference

@@ -86,7 +86,8 @@ The IP's pins are given in the following table.
      - 35.328 MHz clock.
    * - rst_n
      - in
-     - Asynchronous reset, active low. Its release starts a tuning phase.
+     - Asynchronous reset, active low. While it is low, V_ctrl is driven
+       from vpreset. Its release starts a tuning phase.
    * - tune
      - in
      - Tuning request, taken on a synchronized rising edge.
@@ -114,6 +115,10 @@ through both, and the freeze at the end of TUNE returns the filter to HOLD.
 The +-5% holds for a tuning phase run at the present supply and temperature.
 The held cutoff follows the supply but not the temperature, so a tuning phase
 must be requested after the temperature changes.
+
+While rst_n is low the sequencer stays in HOLD and V_ctrl is driven from
+vpreset, with or without the clock, so the filter powers up with its cutoff
+near the lock.
 
 A tuning phase starts on the release of rst_n, on a rising edge of tune and
 on a change of band[2:0]. A request during a tuning phase restarts it, and a

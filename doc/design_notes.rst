@@ -1714,12 +1714,12 @@ between 0.33 and 0.75 V with a period of about 630 ns and no differential
 part, while from 1.45 V up they settled. On the slow ramp the cycle, once
 started, lasted until vdd reached about 1.57 V. The old XP, fed from the
 ideal source, had held vbn 40 to 90 mV low through that part of the ramp.
-XP is now an nfet_01v8_lvt of W = 6, L = 0.15 um. In a development sweep
-of the device with the mirror at ss, 0 C it drops 13 mV at 1.62 V, passes
+XP became an nfet_01v8_lvt of W = 6, L = 0.15 um (section 19 gives its
+present size). In a development sweep of the device with the mirror at ss, 0 C it drops 13 mV at 1.62 V, passes
 9.6 uA at 1.50 V and 4.6 uA at 1.40 V, and at tt and ff, 0 C it passes
 the full current from 1.45 and 1.40 V. Widths of 4 and 6 um both brought the slow
-ramp at ss_cold, band 4 to 0 us. The pin now sits at 0.72 to 0.80 V, and
-the bias bench reads -0.30 to +0.07% and at least 0.82 V of headroom, at
+ramp at ss_cold, band 4 to 0 us. The pin then sat at 0.72 to 0.80 V, and
+the bias bench read -0.30 to +0.07% and at least 0.82 V of headroom, at
 the three corners and at the crossings of temperature and supply (`signoff
 sim`, also at the crossing corners of benches/sweeps/crossings.toml, where
 the passives do not reach the pin).
@@ -1792,3 +1792,101 @@ timepoint counts. The bias bench's 27 runs take about 6 s in all. At
 the spec check alone, against the 120 minutes allowed for the whole of CI,
 so that limit is not met. The ci_budget entry of signoff/pending carries
 these figures.
+
+19 Start-up with V_ctrl left on the hold capacitor
+===================================================
+
+The start-up bench drove V_ctrl from an ideal source that ramped with the
+supply to 1.07 V and left the hold out. It now runs the whole IP
+(frisk_gyrator, the extracted gm_cell in every ladder position) with rst_n
+low and the clock stopped, band set by its pins through 1 kOhm, the inputs
+at vdd/2 through 100 Ohm a leg, 0.2 pF on each output and ibias from the
+bench mirror, so V_ctrl powers up as the IP leaves it. Development runs are
+`signoff sim signoff/filter.toml startup` at the corner named, on the
+circuits of commit 4499227 unless a change is named.
+
+**The fault.** The bench read 8.82 us (100 ns ramp) and 6.29 us (100 us
+ramp) at ff_hot, band 4, and 1.32 and 19.99 us at ff, 1.62 V, 85 C, band 4,
+against 5 us. Band 0 there, tt and ss_cold read 2.10 us at most. Decks that
+saved the bias lines showed two causes.
+
+* V_ctrl in the dead zone. In reset V_ctrl sits on the hold capacitor at
+  its return, 0.48 V at ff_hot and 0.33 V at ff, 1.62 V, 85 C, where the
+  cells have almost no transconductance. At ff_hot the common mode settled
+  by 1.7 us after the fast ramp, but the nodes' differential then wandered
+  by 5 to 6 mV at about 270 kHz and had not decayed at 10 us. On the slow
+  ramp at 1.62 V the common mode fell into a cycle from 72 us (vdd 1.17 V),
+  and from 85 us a differential oscillation grew to +-0.84 V, which was
+  still running at 110 us. A copy of the decks with the sequencer's preset
+  control forced high, so V_ctrl followed vpreset, read 1.66 and 0 us at
+  ff_hot, band 4, 1.72 and 0 us at ss_cold, band 4 and 2.08 and 0 us at
+  band 0, but still 6.42 us on the slow ramp at ff, 1.62 V, 85 C.
+* The bias at low supply. In that last run the common mode, with no
+  differential part, cycled from 72 us (1.17 V) to 96.4 us (1.56 V). Decks
+  of bias_gen and the ladder alone at ff, 85 C, with V_ctrl at 0.72 vdd
+  and the supply held after a 100 ns ramp, mapped where the ladder cycles.
+  With XP shorted (the full 10 uA) the common mode swung by 0.9 to 1.0 V at
+  1.1, 1.2 and 1.3 V and settled at 1.4 and 1.5 V. With 5 or 7 uA into
+  the diode it swung at 1.1 and 1.2 V and settled at 1.3 V, and with 3 uA
+  it settled at 1.1 to 1.3 V. XP of W = 6, L = 0.15 um passes 4 uA at
+  1.13 V and 7 uA at 1.22 V at ff, 85 C, so the cycle starts near 1.17 V,
+  and once started it lasts to about 1.56 V, as at ss, 0 C (section 18).
+
+**XP.** DC sweeps of bias_gen fed from the bench mirror gave the supply at
+which the pin's current reaches 9.9 uA at ss, 0 C and 4 uA at ff, 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - XP
+     - 9.9 uA at ss, 0 C
+     - 4 uA at ff, 85 C
+   * - nfet_01v8, W = 2, L = 0.15 um (first cut)
+     - 1.69 V
+     - 1.33 V
+   * - nfet_01v8_lvt, W = 6, L = 0.15 um
+     - 1.52 V
+     - 1.13 V
+   * - nfet_01v8_lvt, W = 6, L = 1 um
+     - 1.51 V
+     - 1.20 V
+   * - nfet_01v8_lvt, W = 12, L = 2 um
+     - 1.49 V
+     - 1.19 V
+   * - nfet_01v8_lvt, W = 6, L = 2 um
+     - 1.54 V
+     - 1.23 V
+   * - nfet_01v8_lvt, W = 5, L = 2 um
+     - 1.56 V
+     - 1.25 V
+   * - nfet_01v8_lvt, W = 3, L = 1 um
+     - 1.57 V
+     - 1.25 V
+
+A channel of 1 um or more narrows the spread between the two corners by
+about 80 mV. In slow ramps to 1.62 V of the ladder decks above, W = 12,
+L = 2 um cycled from 66 to 96 us (6.18 us) at ff, 85 C, and W = 6, L = 1,
+W = 6, L = 2 and W = 3, L = 1 um settled (0 us) there and at ss, 0 C. XP is
+now an nfet_01v8_lvt of W = 5, L = 2 um, between the last two.
+
+**Preset in reset.** A better bias cannot help the fast ramp at ff_hot,
+where the dead-zone ladder rings whatever the ramp. The sequencer's preset
+control is now a kit nor2b gate of the logic's preset and the rst_n pin, so
+V_ctrl follows vpreset while rst_n is low, with the clock stopped too. The
+logic is unchanged, and its outputs stay low in reset as in HOLD. The
+benches that held rst_n low to stand for HOLD (hold_supply and the model's
+response deck) now hold it high with the clock stopped, where the
+sequencer's model starts in HOLD and stays there. The loop, acquisition and
+seq decks give rst_n a high DC value for their operating points, and the
+seq bench takes the preset's end after its rise.
+
+**Results.** The start-up bench on the mended circuits read 0 to 2.01 us at
+tt, 0 to 2.08 us at ss_cold, 0 to 2.00 us at ff_hot and 0 to 1.89 us at ff,
+1.62 V, 85 C (the new project row startup_fast_hot_low), each slow ramp
+0 us, and 0 to 2.16 us at the five crossing corners of
+benches/sweeps/crossings.toml (`signoff sim`, mismatch left out). The bias
+bench read -0.35 to +0.06% and at least 0.76 V of headroom at the three
+corners and those crossings, with the pin at 0.75 to 0.86 V. The loop at
+ss_cold, band 2 read 191 cycles and a tuned cutoff of -1.37%, as before,
+the seq bench at tt 64.0 preset cycles, and hold_supply at tt -0.18 %/%.

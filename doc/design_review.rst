@@ -412,4 +412,9 @@ the following table. A row still unmet names its entry in signoff/pending.
      - Serious
      - XP an nfet_01v8_lvt of W = 6 um, and 17.5 uA into the preset diode.
      - Rows ref_current, ref_headroom and settle.
-
+   * - DR30
+     - In reset V_ctrl sits in the dead zone, and the ladder rings at
+       ff_hot and at ff, 1.62 V, 85 C.
+     - Serious
+     - Reset presets V_ctrl. XP an lvt device of W = 5, L = 2 um.
+     - Rows startup and startup_fast_hot_low.

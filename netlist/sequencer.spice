@@ -45,7 +45,10 @@ Xsq_b         sq_a         vss vss vdd vdd sqb         sky130_fd_sc_hd__inv_4
 Xsq           sqb          vss vss vdd vdd sq          sky130_fd_sc_hd__inv_4
 Xtune_mode_b  tune_mode_a  vss vss vdd vdd tune_modeb  sky130_fd_sc_hd__inv_4
 Xtune_mode    tune_modeb   vss vss vdd vdd tune_mode   sky130_fd_sc_hd__inv_4
-Xpreset_b     preset_a     vss vss vdd vdd presetb     sky130_fd_sc_hd__inv_2
+* Reset also presets V_ctrl. Left on the hold capacitor, V_ctrl powers up
+* at the capacitor's return, in the dead zone, where the ladder rings at
+* ff_hot. The gate takes the pin itself, so it acts with the clock stopped.
+Xpreset_b     preset_a     rst_n_buf vss vss vdd vdd presetb  sky130_fd_sc_hd__nor2b_2
 Xpreset       presetb      vss vss vdd vdd preset      sky130_fd_sc_hd__inv_2
 Xtrack_b      track_a      vss vss vdd vdd trackb      sky130_fd_sc_hd__inv_2
 Xtrack        trackb       vss vss vdd vdd track       sky130_fd_sc_hd__inv_2

@@ -138,9 +138,8 @@ module tune_seq (
 
   // Requests are ignored until the synchronizers hold the pins, and the
   // release of reset then makes the first one. The dead-zone flag is taken
-  // in TUNE only: V_ctrl starts from zero at power-up and climbs through the
-  // dead zone in PRESET, and HOLD is the normal mode, which a flag must not
-  // interrupt.
+  // in TUNE only: PRESET drives V_ctrl to vpreset whatever the flag says,
+  // and HOLD is the normal mode, which a flag must not interrupt.
   assign ready         = (settle == 2'd3);
   assign start_request = (settle == 2'd2)
                        | (ready & tune_sync[1] & ~tune_last)

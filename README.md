@@ -46,7 +46,7 @@ The IP's pins are given in the following table.
 | outp, outn | out | Filter output, to a next stage of 0.1 to 0.3 pF a leg |
 | ibias | in | 10 uA reference current, sunk by the IP. At 10 uA the pin sits at 0.72 to 0.80 V, which leaves a source on vdd at least 0.82 V of headroom (bias bench at every corner, 0 to 85 C and 1.62 to 1.98 V, sign-off run of commit 4178868) |
 | clk | in | 35.328 MHz clock |
-| rst_n | in | Asynchronous reset, active low. Its release starts a tuning phase |
+| rst_n | in | Asynchronous reset, active low. While it is low, V_ctrl is driven from vpreset. Its release starts a tuning phase |
 | tune | in | Tuning request, taken on a synchronized rising edge |
 | band[2:0] | in | n, 0 to 4. A change starts a tuning phase. A value above 4 is taken as 4 |
 | busy | out | High from the start of the preset to the freeze |
