@@ -78,9 +78,9 @@ The IP's pins are given in the following table.
    * - ibias
      - in
      - 10 uA reference current, sunk by the IP. At 10 uA the pin sits at
-       0.72 to 0.80 V, which leaves a source on vdd at least 0.82 V of
+       0.75 to 0.86 V, which leaves a source on vdd at least 0.76 V of
        headroom (bias bench at every corner, 0 to 85 C and 1.62 to
-       1.98 V, sign-off run of commit 4178868).
+       1.98 V, sign-off run of commit 9711cd3).
    * - clk
      - in
      - 35.328 MHz clock.

@@ -1890,3 +1890,27 @@ bench read -0.35 to +0.06% and at least 0.76 V of headroom at the three
 corners and those crossings, with the pin at 0.75 to 0.86 V. The loop at
 ss_cold, band 2 read 191 cycles and a tuned cutoff of -1.37%, as before,
 the seq bench at tt 64.0 preset cycles, and hold_supply at tt -0.18 %/%.
+
+**Sign-off run.** The CI run of commit fb9b619 failed the model bench in
+every run: its response decks include the sequencer, the bench's cell list
+in signoff/filter.toml lacked the nor2b cell, and ngspice stopped on an
+unknown subcircuit, so the planted fault rstring_middle_unit_long could not
+be judged either. Commit 9711cd3 adds the cell. A fresh clone of commit
+9711cd3 (`.ci/run` on 8 cores) ended in SIGNOFF OPEN for
+signoff/filter.toml, with every planted fault caught, and SIGNOFF PASS for
+signoff/gm_cell.toml. startup read 0 to 2.08 us at the three corners and
+startup_fast_hot_low 0 to 1.89 us. ref_current read -0.35 to +0.06% and
+ref_headroom 0.76 to 1.23 V, with the pin at 0.75 to 0.86 V. The loop runs
+took the same timepoint counts as in the run of commit 4178868 to within 6
+(14,407 to 23,993), and their figures moved little: settle 100 to 191
+cycles, loop_stability_typ 0.23 to 0.42%, the tuned cutoff -3.66 to +0.64%
+at tt and -1.97 to +3.02% over the corners and capacitors, and ladder_swing
+4.70% (4.67% before). The rows that failed are those that signoff/pending
+lists.
+
+The spec check took 6,397 s of wall time and 43,416 s user plus 213 s
+system CPU, and CI 6,713 s in all. The 27 loop runs took 654 to 1,220 s
+each (22,739 s between them), against about 510 s in the run of commit
+4178868 at the same timepoint counts, so this machine ran the same decks
+about 1.7 times slower. The start-up bench's eight runs took 370 s, and the
+three acquisition runs 2,693 s.
