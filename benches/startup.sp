@@ -25,8 +25,8 @@ Xref     ibias    feed  vdd  ref_source
 *----------------------------------------------------------------
 * Clock, reset, band
 *----------------------------------------------------------------
-* Reset stays low and the clock stopped, so the sequencer holds every
-* control in HOLD and V_ctrl sits on the hold capacitor as it powers up.
+* Reset stays low and the clock stopped, so the sequencer stays in HOLD
+* and V_ctrl powers up as reset leaves it, driven from vpreset.
 Vclk     clk_src  0  0
 Rclk     clk_src  clk    50
 Vrst     rst_src  0  0
