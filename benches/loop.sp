@@ -66,7 +66,11 @@ Vacn     sinn     acn  DC 0 AC 0.5 180
 Rinp     acp      inp  100
 Rinn     acn      inn  100
 
-* Forces 10 ns steps while the sine runs; drives nothing of the filter.
+* Drives nothing of the filter. It was meant to force 10 ns steps while
+* the sine runs, but a PULSE whose edges fill its whole period sets
+* breakpoints only around its first pulse, so the simulator's own error
+* control steps the sine, at up to 140 ns at tt, band 4. The HD3 read-out
+* on those steps is open (design notes, section 20).
 Vgrid    grid     0  PULSE(0 1 {thd3} 10n 10n 0 20n 150)
 Rgrid    grid     0  1k
 

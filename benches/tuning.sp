@@ -6,7 +6,7 @@
 * Include
 *----------------------------------------------------------------
 .include ../netlist/tuning.spice
-.include ../build/waveforms/node3.pwl
+.include ../build/waveforms/node3.spice
 
 *----------------------------------------------------------------
 * Parameters

@@ -31,7 +31,7 @@ Venb4  enb4   0     {band >= 4 ? 0 : vdd}
 *----------------------------------------------------------------
 * The node is built as in the ladder: two cells from node 3, the load cell,
 * the output capacitor, wire and estimated detector loads, and the next
-* stage. Node 3 itself carries the ideal lock waveform (node3.pwl), so the
+* stage. Node 3 itself carries the ideal lock waveform (node3.spice), so the
 * output node has its real impedance and its own recovery from any kick.
 * The input resistors, XK4 and the fixed loads must follow
 * netlist/ladder.spice.

@@ -134,6 +134,39 @@ def pwl_text(times, values, band, sign):
 SOURCE_NAMES = {"out": ("vwave", "wave_"), "n3": ("vn3", "n3")}
 
 
+def write_periodic_stimulus(path, ratio, points, state="out"):
+    """One steady-state period of a state, repeated, as a function of time.
+
+    Each leg is a B source whose pwl() takes the phase time/tper wrapped into
+    one period, in series with a source that carries half of a differential
+    ac drive. Unlike a PWL source, the function's corners set no breakpoints,
+    so the simulator steps on the circuit's own error and not on every sample.
+    """
+    if state not in SOURCE_NAMES:
+        raise ValueError(f"no stimulus is written for state {state!r}")
+    phase, values = periodic_state(ratio, points, state)
+    if abs(values[0] - values[-1]) > 1e-9:
+        raise ValueError("the state does not close on itself over one period")
+    header = [
+        f"* tuning-wave ladder state {state}, ratio f_c/f0 {ratio:g}, one steady-state period of "
+        f"{points} points, repeated",
+        "* phase in units of the tuning period, .param tper must be set by the deck",
+    ]
+    source, node = SOURCE_NAMES[state]
+    body = []
+    for name, net, sign in ((f"{source}_p", f"{node}p", 1), (f"{source}_n", f"{node}n", -1)):
+        pairs = [f"{p:.6f}, {sign * v / 2:.7f}" for p, v in zip(phase, values)]
+        body.append(f"{name} {net} {net}_wave AC {0.5 * sign:g}")
+        body.append(f"b{name[1:]} {net}_wave vcm V = pwl(time/{{tper}} - floor(time/{{tper}}),")
+        for start in range(0, len(pairs), 6):
+            tail = "," if start + 6 < len(pairs) else ")"
+            body.append("+ " + ",  ".join(pairs[start:start + 6]) + tail)
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(header + body) + "\n")
+    return phase, values
+
+
 def write_stimulus(path, ratios, periods, points, band=None, state="out"):
     if state not in SOURCE_NAMES:
         raise ValueError(f"no stimulus is written for state {state!r}")
@@ -160,9 +193,9 @@ def write_stimulus(path, ratios, periods, points, band=None, state="out"):
 # ----------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------
-# name: (ratios, periods of each, points a period, state)
+# name: (ratio, points a period, state), each one period repeated
 BENCH_STIMULI = {
-    "node3.pwl": ((1.0,), 16, 128, "n3"),
+    "node3.spice": (1.0, 128, "n3"),
 }
 
 
@@ -192,8 +225,8 @@ def main(argv=None):
         parser.error("periods must be at least 1")
 
     if args.all:
-        for name, (ratios, periods, points, state) in BENCH_STIMULI.items():
-            write_stimulus(pathlib.Path(args.out) / name, ratios, periods, points, state=state)
+        for name, (ratio, points, state) in BENCH_STIMULI.items():
+            write_periodic_stimulus(pathlib.Path(args.out) / name, ratio, points, state)
         return 0
 
     write_stimulus(args.output, args.ratio, args.periods, args.points, args.band, args.state)

@@ -82,6 +82,39 @@ def test_node3_stimulus_names(tmp_path):
     assert "vn3_n n3n vcm AC -0.5 PWL(" in text
 
 
+def periodic_pairs(text, leg):
+    """(phase, volts) pairs of one leg's pwl() in a periodic stimulus."""
+    body = text.split(f"bn3_{leg} ")[1].split("floor(time/{tper}),")[1].split(")")[0]
+    numbers = [float(x) for x in body.replace("+", " ").replace(",", " ").split()]
+    return numbers[0::2], numbers[1::2]
+
+
+def test_periodic_stimulus_is_one_period(tmp_path):
+    path = tmp_path / "n3.spice"
+    waveform.write_periodic_stimulus(path, 1.0, 16, "n3")
+    text = path.read_text()
+    # the ac drive sits in series with each leg's function of time
+    assert "vn3_p n3p n3p_wave AC 0.5" in text
+    assert "vn3_n n3n n3n_wave AC -0.5" in text
+    assert "PWL(" not in text
+    phase_p, volts_p = periodic_pairs(text, "p")
+    phase_n, volts_n = periodic_pairs(text, "n")
+    assert phase_p == pytest.approx([k / 16 for k in range(17)], abs=1e-6)
+    assert phase_n == phase_p
+    # each leg is half the differential state, the two opposite
+    _, n3 = waveform.periodic_state(1.0, 16, "n3")
+    assert volts_p == pytest.approx(list(n3 / 2), abs=1e-7)
+    assert volts_n == pytest.approx(list(-n3 / 2), abs=1e-7)
+    # the period closes on itself, so the wrap adds no step
+    assert volts_p[0] == pytest.approx(volts_p[-1], abs=1e-7)
+
+
+def test_periodic_stimulus_bad_state_fails(tmp_path):
+    with pytest.raises(ValueError):
+        waveform.write_periodic_stimulus(tmp_path / "x.spice", 1.0, 16, "s2")
+    assert not (tmp_path / "x.spice").exists()
+
+
 def test_stimulus_legs_are_opposite(tmp_path):
     path = tmp_path / "wave.pwl"
     waveform.write_stimulus(path, [1.0, 1.01], 2, 16, band=4)
