@@ -86,7 +86,8 @@ signoff:
 # ----------------------------------------------------------------------------
 # Each block's shortest bench, and the loop at bands 2 and 4, at the crossings
 # of the specified ranges. The loop takes each crossing's own temperature and
-# supply by --at, so the rows pinned to 0 C, 85 C or 1.62 V add no runs there.
+# supply by --at. The loop's crossings of temperature and supply ran in CI
+# until CI outgrew its time; they now run only here.
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,ss_passives_low,ff_passives_high
 
 crossings: build

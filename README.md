@@ -93,11 +93,11 @@ The project's own rows, from the same run, are given in the following table.
 |---|---|---|---|---|
 | Tuning-mode error, bands 2 and 4, capacitors 0.8 to 1.2 | -0.39 to +2.53 % | +-2 % | not met at ss_cold, band 4, capacitors at 1.2 | loop, every corner |
 | Tuning-mode error, typical, bands 0 to 4 | -0.35 to +0.62 % | +-2 % | met | loop, tt |
-| Settling at ss, 1.62 V, 85 C | 162 to 344 cycles | 200 cycles | not met at band 2 | loop, ss_cold at 85 C |
-| Ripple, tuned cutoff, HD3 at ss, 1.62 V, 85 C | 0.88 to 0.97 dB; -2.97 to +1.21 %; -44.3 dBc | 0.8 dB, +-5 %, -40 dBc | ripple not met | loop, ss_cold at 85 C |
-| V_ctrl ripple at ff, 1.98 V, 0 C | 0.22 to 0.28 % | 0.5 % | met | loop, ff_hot at 0 C |
-| Ripple, tuned cutoff, HD3 at ff, 1.98 V, 0 C | 0.82 to 0.94 dB; -4.19 to -0.64 %; -46.7 dBc | 0.8 dB, +-5 %, -40 dBc | ripple not met | loop, ff_hot at 0 C |
-| Ripple and HD3 at ff, 1.62 V, 85 C | 0.84 to 0.93 dB; -45.9 dBc | 0.8 dB, -40 dBc | ripple not met | loop, ff_hot at 1.62 V |
+| Settling at ss, 1.62 V, 85 C | 162 to 344 cycles | 200 cycles | not met at band 2 | loop, ss_cold at 85 C; outside CI since, in make crossings |
+| Ripple, tuned cutoff, HD3 at ss, 1.62 V, 85 C | 0.88 to 0.97 dB; -2.97 to +1.21 %; -44.3 dBc | 0.8 dB, +-5 %, -40 dBc | ripple not met | loop, ss_cold at 85 C; outside CI since, in make crossings |
+| V_ctrl ripple at ff, 1.98 V, 0 C | 0.22 to 0.28 % | 0.5 % | met | loop, ff_hot at 0 C; outside CI since, in make crossings |
+| Ripple, tuned cutoff, HD3 at ff, 1.98 V, 0 C | 0.82 to 0.94 dB; -4.19 to -0.64 %; -46.7 dBc | 0.8 dB, +-5 %, -40 dBc | ripple not met | loop, ff_hot at 0 C; outside CI since, in make crossings |
+| Ripple and HD3 at ff, 1.62 V, 85 C | 0.84 to 0.93 dB; -45.9 dBc | 0.8 dB, -40 dBc | ripple not met | loop, ff_hot at 1.62 V; outside CI since, in make crossings |
 | Start-up in reset at ff, 1.62 V, 85 C, 100 ns and 100 us ramps, bands 0 and 4 | 0 to 1.89 us | 5 us | met | startup, ff_hot at 1.62 V |
 | Operating-point V_ctrl against the held V_ctrl | 0.0005 to 0.0018 mV | 0.1 mV | met | loop, every corner |
 | Timepoints of one closed-loop run | 14,407 to 23,993 | 25,000 | met | loop, every corner |
