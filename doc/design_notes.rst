@@ -1993,12 +1993,13 @@ In the run of commit 9711cd3 the three acquisition runs started last, at
 signoff/filter.toml now come in sections with the longest runs first.
 
 **First sign-off run after these (commit aaceff1).** The same machine ran
-more slowly still: the 27 loop runs took 829 to 1,290 s each, and the spec
-check's runs had reached 5,300 s when the last of them, the seq bench,
-started at 5,008 s, since its row came after the loop model's. The offset
-bench's 60 runs took 3,887 s between them in place of 5,923 s and the
-tuning bench's seven 799 s in place of 1,515 s, but the run would have
-ended near 6,700 s, as before, and was stopped there.
+more slowly still: the 27 loop runs took 829 to 1,290 s each, and the last
+run of the spec check, the seq bench's, started only at 5,008 s, since its
+row came after the loop model's. The offset bench's 60 runs took 3,887 s
+between them in place of 5,923 s, and the tuning bench's seven 799 s in
+place of 1,515 s. With the faults still to run, the whole would have taken
+about as long as before, so the run was stopped during the spec check's
+last run, and its figures were not read.
 
 **Crossing rows out of CI.** The ten project rows of the loop at the
 crossings of temperature and supply (ss, 1.62 V, 85 C; ff, 1.98 V, 0 C; ff,
@@ -2011,6 +2012,17 @@ the row crossing_rows with their last figures, and the rows return to CI
 once the loop runs fit its time. The start-up row at ff, 1.62 V, 85 C
 stays in CI. The seq bench's row now comes first among the project rows'
 sections with the acquisition runs.
+
+**Sign-off run.** A fresh clone of commit f9759f8 (`.ci/run` on 8 cores)
+ended in SIGNOFF OPEN for signoff/filter.toml, with every failure on the
+pending list and every planted fault caught, and SIGNOFF PASS for
+signoff/gm_cell.toml. The spec check took 4,099 s, the faults 971 s, and
+the filter's sign-off 5,070 s of wall time with 34,428 s user and 209 s
+system CPU; CI took 5,395 s in all, against 6,713 s for commit 9711cd3. The
+21 loop runs took 657 to 1,041 s each. Every loop figure read as in the run
+of commit 9711cd3; cutoff_mismatch read -2.24 to +2.05% and chain_error
+-2.00 to +0.59%, as before to the digits given. On 2 cores the run's CPU
+alone would take over 4.8 hours, so ci_budget stays open.
 
 **HD3 read-out (open).** The loop deck's grid source, PULSE(0 1 thd3 10n
 10n 0 20n 150), was meant to force 10 ns steps through the HD3 sine. A

@@ -267,8 +267,8 @@ the following table. A row still unmet names its entry in signoff/pending.
      - Serious
      - Three attempts recorded in the design notes (section 6); none met the
        row without breaking stability at ff, 1.98 V, 0 C.
-     - Project rows settle_slow_hot and loop_stability_fast_cold, bands 2
-       and 4; settle_slow_hot stands in signoff/pending.
+     - make crossings (loop at ss_hot and ff_cold, bands 2 and 4), outside
+       CI for time; crossing_rows in signoff/pending.
    * - DR16
      - Each tuning phase started on the ladder's own start-up, because the
        square wave began two periods before TUNE.

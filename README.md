@@ -61,7 +61,7 @@ and reason, so the run ends in SIGNOFF OPEN, which is not a sign-off.
 
 The following table gives the locked rows. Each figure comes from the bench
 named in its last column, run by `.ci/run` (`signoff run
-signoff/filter.toml`) in a fresh clone of commit 9711cd3 at the corners
+signoff/filter.toml`) in a fresh clone of commit f9759f8 at the corners
 shown (tt, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 85 C). The
 ripple is read up to the gain at 0.9 fc itself.
 
@@ -71,7 +71,7 @@ ripple is read up to the gain at 0.9 fc itself.
 | Tuned cutoff error, bands 2 and 4, capacitors 0.8 to 1.2 | -1.97 to +3.02 % | +-5 % | met | loop, every corner |
 | Cutoff error from detector and integrator mismatch, \|mean\| + 3 sigma | -2.24 to +2.05 % (bands 2 and 4) | 3 % | met | offset, ss_cold, 30 samples |
 | Passband ripple to 0.9 fc, bands 2 and 4, next stage 0.1 to 0.3 pF a leg | 0.49 to 0.87 dB | 0.8 dB | not met at band 2 (0.81 to 0.87 dB at every corner) | loop, every corner |
-| HD3, 150 mVpp at 1 MHz, band 4 | -46.5 to -42.2 dBc | -40 dBc | met | loop, every corner |
+| HD3, 150 mVpp at 1 MHz, band 4 | -46.5 to -42.2 dBc | -40 dBc | met, but the read-out's floor is near (design notes, section 20) | loop, every corner |
 | Power while tuning, band 4 | 7.83 mW | 8 mW | met | loop, tt |
 | Output noise, 1 kHz to cutoff, band 4 (estimate) | 324 uV | 250 uV (stretch) | not met | loop, tt |
 | Settling to 1 % of V_ctrl, bands 2 and 4 | 100 to 191 cycles | 200 cycles | met | loop, every corner |
@@ -91,13 +91,13 @@ The project's own rows, from the same run, are given in the following table.
 
 | Row | Figure | Bound | Status | Run |
 |---|---|---|---|---|
-| Tuning-mode error, bands 2 and 4, capacitors 0.8 to 1.2 | -0.39 to +2.53 % | +-2 % | not met at ss_cold, band 4, capacitors at 1.2 | loop, every corner |
+| Tuning-mode error, bands 2 and 4, capacitors 0.8 to 1.2 | -0.39 to +2.52 % | +-2 % | not met at ss_cold, band 4, capacitors at 1.2 | loop, every corner |
 | Tuning-mode error, typical, bands 0 to 4 | -0.35 to +0.62 % | +-2 % | met | loop, tt |
-| Settling at ss, 1.62 V, 85 C | 162 to 344 cycles | 200 cycles | not met at band 2 | loop, ss_cold at 85 C; outside CI since, in make crossings |
-| Ripple, tuned cutoff, HD3 at ss, 1.62 V, 85 C | 0.88 to 0.97 dB; -2.97 to +1.21 %; -44.3 dBc | 0.8 dB, +-5 %, -40 dBc | ripple not met | loop, ss_cold at 85 C; outside CI since, in make crossings |
-| V_ctrl ripple at ff, 1.98 V, 0 C | 0.22 to 0.28 % | 0.5 % | met | loop, ff_hot at 0 C; outside CI since, in make crossings |
-| Ripple, tuned cutoff, HD3 at ff, 1.98 V, 0 C | 0.82 to 0.94 dB; -4.19 to -0.64 %; -46.7 dBc | 0.8 dB, +-5 %, -40 dBc | ripple not met | loop, ff_hot at 0 C; outside CI since, in make crossings |
-| Ripple and HD3 at ff, 1.62 V, 85 C | 0.84 to 0.93 dB; -45.9 dBc | 0.8 dB, -40 dBc | ripple not met | loop, ff_hot at 1.62 V; outside CI since, in make crossings |
+| Settling at ss, 1.62 V, 85 C | 162 to 344 cycles | 200 cycles | not met at band 2 | loop, ss_cold at 85 C, CI run of commit 9711cd3; since then only in make crossings |
+| Ripple, tuned cutoff, HD3 at ss, 1.62 V, 85 C | 0.88 to 0.97 dB; -2.97 to +1.21 %; -44.3 dBc | 0.8 dB, +-5 %, -40 dBc | ripple not met | loop, ss_cold at 85 C, CI run of commit 9711cd3; since then only in make crossings |
+| V_ctrl ripple at ff, 1.98 V, 0 C | 0.22 to 0.28 % | 0.5 % | met | loop, ff_hot at 0 C, CI run of commit 9711cd3; since then only in make crossings |
+| Ripple, tuned cutoff, HD3 at ff, 1.98 V, 0 C | 0.82 to 0.94 dB; -4.19 to -0.64 %; -46.7 dBc | 0.8 dB, +-5 %, -40 dBc | ripple not met | loop, ff_hot at 0 C, CI run of commit 9711cd3; since then only in make crossings |
+| Ripple and HD3 at ff, 1.62 V, 85 C | 0.84 to 0.93 dB; -45.9 dBc | 0.8 dB, -40 dBc | ripple not met | loop, ff_hot at 1.62 V, CI run of commit 9711cd3; since then only in make crossings |
 | Start-up in reset at ff, 1.62 V, 85 C, 100 ns and 100 us ramps, bands 0 and 4 | 0 to 1.89 us | 5 us | met | startup, ff_hot at 1.62 V |
 | Operating-point V_ctrl against the held V_ctrl | 0.0005 to 0.0018 mV | 0.1 mV | met | loop, every corner |
 | Timepoints of one closed-loop run | 14,407 to 23,993 | 25,000 | met | loop, every corner |
@@ -159,8 +159,8 @@ benches/plot_vctrl.py from that run):
 make tune
 ```
 
-The tests (unit tests, then both sign-off configurations, 112 minutes on 8
-cores in the CI run of commit 9711cd3):
+The tests (unit tests, then both sign-off configurations, 90 minutes on 8
+cores in the CI run of commit f9759f8):
 
 ```
 make test
